@@ -1,0 +1,14 @@
+BADRO wake-up on a supply ramp: VDD rises over 1 ms with pd held low
+.include ../spice/badro.spice
+.include fixture.inc
+.include code.inc
+.param t_pd=1n v_start=0 t_ramp=1m
+
+.save v(pd) v(clk) v(clk_ok)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 1.45m 0 100n
+wrdata wake.dat v(pd) v(clk) v(clk_ok)
+.endc
+.end
