@@ -2,7 +2,7 @@
 
 * BLOCKS
 xbias  VDD VSS pd vbp bias_ok badro_bias
-xmir   VDD VSS pd vbp iramp vth badro_mirror
+xmir   VDD VSS pd rst vbp iramp vth badro_mirror
 xrampa VDD VSS iramp rampa dis_a trim0 trim1 trim2 trim3 trim4 trim5 badro_ramp
 xrampb VDD VSS iramp rampb dis_b trim0 trim1 trim2 trim3 trim4 trim5 badro_ramp
 xcompa VDD VSS pd vbp rampa vth sa badro_comp

@@ -1,4 +1,4 @@
-.subckt badro_mirror VDD VSS pd vbp iramp vth
+.subckt badro_mirror VDD VSS pd hold vbp iramp vth
 
 * CASCODE BIAS
 * A 5 nA copy sets an NMOS sink that pulls the same current through a long PMOS diode. The
@@ -23,6 +23,13 @@ xnft foot pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 * RAMP CURRENT
 xpr  nr vbp VDD VDD sg13_lv_pmos w=0.6u l=8u as=0.204p ad=0.204p ps=1.88u pd=1.88u      ; unit, 50 nA, IC 3.1, Vdsat 0.13 V
 xprc iramp vcas nr VDD sg13_lv_pmos w=2.4u l=8u as=0.816p ad=0.816p ps=5.48u pd=5.48u   ; cascode, IC 0.8, Vdsat 0.09 V
+
+* HOLD
+* While rst holds both caps discharged, neither steering switch is on. The ramp current is sunk
+* here so that iramp sits at 0 V, like the discharged cap that it meets at release, instead of
+* floating to VDD on leakage.
+xnh1 iramp hold nh VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u     ; stacked: 0.03 nA off
+xnh2 nh hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * THRESHOLD CURRENT
 xpt  nt vbp VDD VDD sg13_lv_pmos w=0.6u l=8u as=0.204p ad=0.204p ps=1.88u pd=1.88u      ; matched to xpr, Ith = Iramp

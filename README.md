@@ -1,0 +1,66 @@
+# BADRO
+
+BADRO is a 32.768 kHz relaxation-oscillator hard macro on IHP SG13G2 for a microcontroller's
+wake-up timer. It runs from 1.08 to 1.32 V over -20 to 85 C on about a third of a microamp,
+with a power-down pin, a 6-bit capacitor trim and a clock-valid flag eight cycles after enable.
+
+```
+ pd ──┬──────────────┬───────────────┬──────────────────┬─────────────────────┐
+      │              │               │                  │                     │
+ ┌────▼─────┐ vbp ┌──▼──────────┐ iramp ┌────────────┐ ramp A ┌────────┐ sa ┌──▼───────┐
+ │ bias     ├──┬─►│ mirror      ├───┬──►│ ramp A     ├───────►│ comp A ├───►│ latch    ├─► clk
+ │ beta-    │  │  │ cascode,    │   │   │ C, trim,   │        └────────┘    │ SR bit,  │
+ │ multiplier│ │  │ Rth         │   │   │ switches   │  ┌─────────────┐     │ vdd_sw,  │
+ │ start-up │  │  └──────┬──────┘   │   └────────────┘  │             │ sb  │ clamps   │
+ │ bias_ok  │  │         │ vth      └──►┌────────────┐ ramp B ┌────────┐──►│          ├─► clk_ok
+ └────┬─────┘  │         └──────────────┤ ramp B     ├───────►│ comp B │   └──┬───┬───┘
+      │        └──► comparator tails     └────────────┘        └────────┘      │   │
+      └──► bias_ok ─────────────────────────────────► rst = pd or not bias_ok ─┘   │
+                                       trim0..5 ──► ramp A, B      badro_ctl ◄──────┘
+                                                                   (counter on vdd_sw)
+```
+
+One reference current charges the active ramp capacitor, and the same current in Rth sets the
+threshold, so the half period is C times Rth plus the comparator delay and the bias current
+cancels. The latch swaps the capacitors at each threshold crossing; clk is its bit.
+
+## Results
+
+Every figure below is from ngspice on the schematic (no block is drawn yet), from
+`signoff run signoff/badro.toml` on 2026-12-25, at the corner named. The full table, with every
+corner, is build/signoff/badro/spec/table.md after a run.
+
+RESULTS_TABLE
+
+What is not met or not built yet is in signoff/pending, which CI prints.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on this machine, and ngspice,
+Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff
+run` is signed off; SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending.
+
+- `make typical` runs the main job: the whole circuit at typical, printing its frequency and
+  supply current, and writing the waveform plot doc/waveform.png.
+- `make check` runs the tests: it builds the counter netlist and the ramp netlist from source,
+  runs the Python tests, then `signoff run signoff/badro.toml` whole, and prints
+  signoff/pending. This is what `.ci/run` calls.
+- `make tables` remakes the sizing tables in tables/ and doc/gmid_ic.png.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block; badro_ramp.spice is typed out by scripts/gen_ramp.py |
+| rtl/ | badro_ctl.sv, the start-up counter |
+| benches/ | ngspice decks and the command benches (trim, tune, drift) with their measurements |
+| tables/ | gm/ID, EKV specific current and comparator delay from ngspice sweeps, with their scripts |
+| model/ | the trim computation and its design constants |
+| signoff/ | the configuration, the locked limits (a copy) and the pending list |
+| doc/ | design review, design failures, sizing, plots |
+| tests/ | pytest tests, planted faults |
+
+## Bench run times
+
+BENCH_TIMES
