@@ -93,11 +93,15 @@ def first_after(edges, moment):
 
 
 def settled_period(edges, start, end):
-    """The last whole period inside a window, once at least one whole period has passed in it."""
+    """The last whole period inside a window: from its last edge but one to its last edge.
+
+    A change at the window's start disturbs only the half period under way, so a period that
+    begins at a rising edge after the start is clean.
+    """
     edges = np.asarray(edges, float)
     inside = edges[(edges > start) & (edges < end)]
-    if inside.size < 3:
-        raise MeasureError(f"window {start:.4g} to {end:.4g} s holds {inside.size} edges, fewer than 3")
+    if inside.size < 2:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s holds {inside.size} edges, fewer than 2")
     return float(inside[-1] - inside[-2])
 
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Tune bench: the period at codes around every binary carry, at 0, 63 and the nominal code, in one run.
 
-The code steps through a schedule while the oscillator runs; each window holds at least three
-whole periods at the slow corner, and the last one is measured.
+The code steps through a schedule while the oscillator runs. Each window lasts 2.2 periods at
+the slow corner, so it ends with a whole period that began after the code changed, and that
+period is measured.
 """
 import os
 import sys
@@ -16,7 +17,7 @@ from spicerun import SimulationError, simulate  # noqa: E402
 
 CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, design.NOMINAL_CODE]
 TYPICAL_PERIOD_S = 1 / 32768.0
-SLOW_MARGIN = 1.4             # longest period at a corner over the typical one
+SLOW_MARGIN = 1.3             # longest period at a corner over the typical one (1.23 at slow)
 SETTLE_S = 80e-6              # bias and first periods
 
 
@@ -29,7 +30,7 @@ def schedule():
     """(code, start, end) of each window."""
     windows, start = [], SETTLE_S
     for code in CODES:
-        end = start + 3.3 * longest_period(code)
+        end = start + 2.2 * longest_period(code)
         windows.append((code, start, end))
         start = end
     return windows

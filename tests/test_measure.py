@@ -62,8 +62,9 @@ def test_settled_period_takes_the_last_whole_period_in_its_window():
     edges = [0.0, 10.0, 21.0, 33.0, 50.0, 60.0, 70.0]
     assert settled_period(edges, -1, 40.0) == 12.0
     assert settled_period(edges, 40.0, 80.0) == 10.0
+    assert settled_period(edges, 5.0, 25.0) == 11.0
     with pytest.raises(MeasureError):
-        settled_period(edges, 45.0, 65.0)
+        settled_period(edges, 45.0, 55.0)
 
 
 def test_largest_step_in_either_order():

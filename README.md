@@ -24,6 +24,26 @@ One reference current charges the active ramp capacitor, and the same current in
 threshold, so the half period is C times Rth plus the comparator delay and the bias current
 cancels. The latch swaps the capacitors at each threshold crossing; clk is its bit.
 
+## Ports
+
+The macro is the subcircuit badro in spice/badro.spice.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| pd | in | 1: power-down, every current off, both caps discharged, clk and clk_ok low, counter in reset |
+| trim0 to trim5 | in | static trim code k, binary, 0 gives the shortest period; code 24 gives 32.768 kHz at typical |
+| clk | out | 32.768 kHz after trim, 45 to 55% duty, drives 50 fF |
+| clk_ok | out | 1 from the eighth rising clk edge after enable; drives 50 fF |
+
+pd must be held at 1 until VDD is within 1.08 to 1.32 V. The macro's bias_ok senses the bias
+current, not the supply, so on a slow supply ramp with pd at 0 the count of eight edges is
+exact but clk_ok can rise before the supply is in range.
+
+After pd falls, the bias starts and bias_ok rises once its current has settled; until then rst
+holds the latch, the counter, clk and both caps. The first rising clk edge comes half a period
+after that release.
+
 ## Results
 
 Every figure below is from ngspice on the schematic (no block is drawn yet), from
