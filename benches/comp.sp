@@ -58,7 +58,7 @@ xln outb out 0 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 .tran 1n {tpd + 10u} 0 100n
 
 * OFFSET
-* inp where out rises on the 1 mV/us ramp, less vth; about 0.5 mV of it is delay
+* inp where out rises on the 1 mV/us ramp, less vth; it holds the delay at that slope too
 .meas tran vtrip find v(inp) when v(out)={vdd / 2} rise=1
 .meas tran vos_mv param='(vtrip - vth) * 1e3'
 

@@ -3,7 +3,7 @@
 import sys
 
 UNIT_SIDE_UM = 3.83        # cap_cmim 3.83 x 3.83 um: 22 fF
-MAIN_SIDE_UM = 35.4        # cap_cmim 35.4 x 35.4 um: 1.88 pF; 32.768 kHz at code 24, typical
+MAIN_SIDE_UM = 35.6        # cap_cmim 35.6 x 35.6 um: 1.90 pF; 32.768 kHz at code 24, typical
 BITS = 6
 
 
