@@ -51,7 +51,9 @@ run that covers it.
    * - R6
      - A 20 nA comparator output edge draws crowbar current in the latch input.
      - minor
-     - Regenerative, current-limited comparator output.
+     - The comparator's output chain is two inverters whose PMOS sides sit behind 100 nA and
+       400 nA copies from vbp, with a held first stage once the chain has switched; 1.5 nA of
+       edge current at tt.
      - idd_active and its stretch row, from transients.
    * - R7
      - No rppd:rhigh ratio gives zero temperature coefficient, because the comparator delay falls

@@ -36,17 +36,18 @@ def netlist():
              mos("xnd2", "dm", "dis", "VSS", "VSS", "sg13_lv_nmos", 0.3, 0.13, "stacked against leakage"),
              "",
              "* TRIM ARRAY",
-             "* Bit i is 2^i unit caps on one bottom-plate switch of 2^i fingers, so area, perimeter and",
-             "* switch junction all scale with the weight.",
+             "* Bit i is 2^i unit caps. An off bit floats, and should leak little against its own",
+             "* displacement current (0.8 nA a unit at fast, 85 C), so every bit has the same narrow",
+             "* stack of two switches (0.14 nA off at 0.5 V, fast, 85 C); its RC at bit 5 stays far",
+             "* below the ramp time.",
              ]
     for bit in range(BITS):
         bottom = f"b{bit}"
         for unit in range(2 ** bit):
             lines.append(f"xc{bit}_{unit} ramp {bottom} cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u")
-        fingers = 2 ** bit
-        switch = mos(f"xn{bit}", bottom, f"trim{bit}", "VSS", "VSS", "sg13_lv_nmos", 0.3 * fingers, 0.13,
-                     f"{fingers} x 0.3 um, Ron {5 / fingers:.2g} kOhm, RC 0.1 ns")
-        lines.append(switch.replace(" as=", f" ng={fingers} as=", 1) if fingers > 1 else switch)
+        lines.append(mos(f"xn{bit}a", bottom, f"trim{bit}", f"s{bit}", "VSS", "sg13_lv_nmos", 0.15, 0.13,
+                         "" ))
+        lines.append(mos(f"xn{bit}b", f"s{bit}", f"trim{bit}", "VSS", "VSS", "sg13_lv_nmos", 0.15, 0.13))
     lines.append(".ends badro_ramp")
     return "\n".join(lines) + "\n"
 

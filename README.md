@@ -54,6 +54,17 @@ RESULTS_TABLE
 
 What is not met or not built yet is in signoff/pending, which CI prints.
 
+## Departures from the plan
+
+- The comparator tail is 60 nA, not 40, for a 0.38 us delay. Its second stage conducts only
+  after a trip, so the quiet current of a comparator stays at 59 nA.
+- The ramp current is steered by stacked NMOS switches, not a PMOS: a PMOS switch would need
+  its |Vgs| above the ramp and would take the mirror out of saturation at fast, 85 C.
+- The mirror has a port hold (driven by rst) that sinks the ramp current while both caps are
+  held discharged; the latch has ports rst, ctl_clk, ok_raw and clk_ok for the counter and
+  the always-on output drivers.
+- Rth is 97% rppd and 3% rhigh (+95 ppm/K in all).
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, and ngspice,

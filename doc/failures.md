@@ -44,3 +44,47 @@ let the integrator take a 70 ns step across the edge of a node of a few fF drive
 nA; Newton then failed from that point at any step. Tighter abstol or gmin did not help.
 Fix: chgtol = 1e-16 and trtol = 1 for every simulation (the [spice] options); a whole-circuit
 run costs about 0.4 s of CPU per simulated microsecond.
+
+## Comparator: 0.50 us delay with a short second-stage NMOS
+Cause: the NMOS load's Early voltage is only about 1.8 V even at L = 10 um, so with the second
+stage tripping 0.14 V above the mirror node the stage had a late offset of 2.8 mV. Fix: the load
+is built of 0.3 um fingers and the second-stage NMOS is one such width, so it trips near the
+mirror voltage at every corner (0.38 us at tt).
+
+## Comparator: early trip at fast, 85 C
+Cause: positive feedback from the second-stage node into the first-stage output switched on as
+that node sagged with the second-stage NMOS's leakage. Fix: the feedback is driven from the
+second inverter's output, after the chain has switched.
+
+## Comparator: 9.5 nA of power-down leakage at fast, 85 C
+Cause: NMOS of L = 0.5 to 1.5 um leak about 5 nA at Vgs = 0 (reverse short-channel effect), and
+the second-stage NMOS stood off across the full supply. Fix: minimum-length NMOS and L = 0.5 um
+PMOS where devices are off, and the second-stage node pulled low in power-down (1.1 nA).
+
+## Comparator: threshold pushed up 1.6 mV through the 6 MOhm of Rth
+Cause: the input pair's bulk was tied to the tail, which follows the ramp, and coupled into inn
+through the gate. Fix: the pair's bulk goes to VDD (1.0 mV remains).
+
+## Comparator: extra feedback on the inverter chain doubled the edge charge
+Cause: the devices meant to sharpen one edge fought the opposite edge (47 to 85 fC an edge).
+Fix: removed; plain inverters behind 100 nA and 400 nA limiters from vbp.
+
+## Whole circuit: the operating point failed at slow, -20 C
+Cause: in reset neither steering switch is on, so the ramp-current node had only femtoampere
+leakage to set its voltage, and Newton diverged. Fix: a hold switch in the mirror sinks the
+ramp current to VSS while rst is high, so the node meets the discharged cap at 0 V at release;
+the benches also ramp the supplies up from 0 V over 1 us with pd high.
+
+## Trim array: span of 1.49 at fast, 85 C (first cut)
+Cause: each unit cap had its own 0.3 um bottom-plate switch. An off bit floats, and at fast,
+85 C the 63 off switches leaked about as much as the off caps' displacement current, so the off
+bits stayed half connected and code 0 was 35% too slow. Fix: one narrow stack of two switches a
+bit (0.14 nA off), which gave a span of 1.707 at fast.
+
+## Trim array: largest step 1.32% at fast, 85 C (second cut, not yet fixed)
+Cause: the same leakage, now 17% of the smallest bit's displacement current, keeps the small
+off bits slightly connected, so each carry adds more than one unit (1.23 to 1.34% at the carries
+3 to 4, 7 to 8, 15 to 16 and 31 to 32, against 1.02% at 0 to 1). A stack of three or four
+switches leaks only 0.09 or 0.06 nA, too little gain. The remedy left is an off state that is
+driven, not floating (the off bottom plate shorted to the ramp), which moves the leakage to the
+on bits and is still to be tried.
