@@ -32,7 +32,7 @@ The macro is the subcircuit badro in spice/badro.spice.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | pd | in | 1: power-down, every current off, both caps discharged, clk and clk_ok low, counter in reset |
-| trim0 to trim5 | in | static trim code k, binary, 0 gives the shortest period; code 24 gives 32.768 kHz at typical |
+| trim0 to trim5 | in | static trim code k, binary, 0 gives the shortest period; the nominal code 24 gives 32.94 kHz at typical |
 | clk | out | 32.768 kHz after trim, 45 to 55% duty, drives 50 fF |
 | clk_ok | out | 1 from the eighth rising clk edge after enable; drives 50 fF |
 
