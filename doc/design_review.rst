@@ -53,7 +53,7 @@ run that covers it.
      - minor
      - The comparator's output chain is two inverters whose PMOS sides sit behind 100 nA and
        400 nA copies from vbp, with a held first stage once the chain has switched; 1.5 nA of
-       edge current at tt.
+       edge current at tt (benches/comp.sp, schematic, 2026-12-25).
      - idd_active and its stretch row, from transients.
    * - R7
      - No rppd:rhigh ratio gives zero temperature coefficient, because the comparator delay falls

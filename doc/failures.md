@@ -1,6 +1,9 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and its fix.
+Each entry is a failure met while designing, with its cause and its fix. Every figure here is
+from ngspice on the schematic, on 2026-12-25: the block's own bench (benches/startup.sp,
+benches/comp.sp) or a whole-circuit bench under `signoff sim signoff/badro.toml`, at the corner
+named.
 
 ## Bias: power-down leakage of 6.5 nA at fast, 85 C
 Cause: a long NMOS with its gate at VDD draws gate current (about 8 nA/um^2 at 1.32 V, 85 C),

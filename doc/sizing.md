@@ -40,8 +40,9 @@ weak-inversion formula 12% low; the table's IS lands within 0.2%.
   definition). The cascode bias diode runs at six times the unit's current density, which the
   table turns into 0.19 V of drain-source voltage for the unit at tt.
 - Comparator: the table of delay against tail current gives 0.41 us at 40 nA and 0.29 us at
-  80 nA, so the tail was set at 60 nA; the comparator's own bench gives 0.38 us at tt. The pair
+  80 nA, so the tail was set at 60 nA; the comparator's own bench gives 0.38 us at tt
+  (`signoff sim signoff/badro.toml comp --corner tt`, schematic, 2026-12-25). The pair
   at IC 0.14 has gm/ID 29, and 3 x 3 um pair and 1.5 x 10 um load give an offset sigma of
-  1.5 mV over 30 fixed-seed mismatch samples.
+  1.5 mV over 30 fixed-seed mismatch samples of the same bench (`--samples 30`).
 - Leakage: the tables show a reverse short-channel effect in sg13_lv (IC = 1 at a lower |Vgs| for
   longer L), so the devices that must be off in power-down are of minimum length.
