@@ -1,26 +1,61 @@
-BADRO whole circuit at the nominal code: frequency and mirror headroom
+BADRO whole circuit at the nominal code: frequency, mirror headroom, vdd_sw droop and vbp dip
 .include ../spice/badro.spice
 .include fixture.inc
 .include code.inc
 
-.save v(clk) v(clk_ok) v(xdut.iramp) v(xdut.vth) v(xdut.xmir.nr) v(xdut.xmir.nt) v(xdut.rampa) v(xdut.rampb)
-.tran 10n 170u 0 100n
+.save v(vdd) v(clk) v(half) v(xdut.iramp) v(xdut.vth) v(xdut.xmir.nr) v(xdut.xmir.nt) v(xdut.vdd_sw) v(xdut.vbp)
+.save @n.xdut.xmir.xpr.nsg13_lv_pmos[vdss] @n.xdut.xmir.xpt.nsg13_lv_pmos[vdss]
+.save @n.xdut.xmir.xprc.nsg13_lv_pmos[vdss] @n.xdut.xmir.xptc.nsg13_lv_pmos[vdss]
+vhalf half 0 {vdd / 2}
+.control
+tran 10n 170u 0 100n
 
 * FREQUENCY
-* Edge 2 comes at least one whole period after bias_ok, and bias_ok after the bias settles.
-.meas tran t2 when v(clk)={vdd / 2} rise=2
-.meas tran t3 when v(clk)={vdd / 2} rise=3
-.meas tran f_khz param='1 / (t3 - t2) / 1e3'
+* The second period, and how far the first lies from it: the shorter benches take the first.
+meas tran t1 when v(clk)=v(half) rise=1
+meas tran t2 when v(clk)=v(half) rise=2
+meas tran t3 when v(clk)=v(half) rise=3
+let f_khz = 1e-3 / (t3 - t2)
+let first_period_ppm = 1e6 * ((t2 - t1) / (t3 - t2) - 1)
 
 * MIRROR HEADROOM
-* Drain-source voltage left to the unit devices and their cascodes over the last 100 us.
-.meas tran ramp_peak max v(xdut.rampa) from=70u to=170u
-.meas tran vth_v avg v(xdut.vth) from=70u to=170u
-.meas tran iramp_top max v(xdut.iramp) from=70u to=170u
-.meas tran nr_low min v(xdut.xmir.nr) from=70u to=170u
-.meas tran vsd_ramp_unit_v param='vdd - nr_low'
-.meas tran vsd_ramp_cascode_v param='nr_low - iramp_top'
-.meas tran nt_avg avg v(xdut.xmir.nt) from=70u to=170u
-.meas tran vsd_th_unit_v param='vdd - nt_avg'
-.meas tran vsd_th_cascode_v param='nt_avg - vth_v'
+* Drain-source voltage left above each device's own saturation voltage over the last 100 us,
+* the worst point of the voltage against the worst point of Vdsat.
+let vsd_ramp_unit = v(vdd) - v(xdut.xmir.nr)
+let vsd_th_unit = v(vdd) - v(xdut.xmir.nt)
+let vsd_ramp_cascode = v(xdut.xmir.nr) - v(xdut.iramp)
+let vsd_th_cascode = v(xdut.xmir.nt) - v(xdut.vth)
+meas tran sru min vsd_ramp_unit from=70u to=170u
+meas tran stu min vsd_th_unit from=70u to=170u
+meas tran src min vsd_ramp_cascode from=70u to=170u
+meas tran stc min vsd_th_cascode from=70u to=170u
+meas tran dru max @n.xdut.xmir.xpr.nsg13_lv_pmos[vdss] from=70u to=170u
+meas tran dtu max @n.xdut.xmir.xpt.nsg13_lv_pmos[vdss] from=70u to=170u
+meas tran drc max @n.xdut.xmir.xprc.nsg13_lv_pmos[vdss] from=70u to=170u
+meas tran dtc max @n.xdut.xmir.xptc.nsg13_lv_pmos[vdss] from=70u to=170u
+let margin = vector(4)
+let margin[0] = sru - dru
+let margin[1] = stu - dtu
+let margin[2] = src - drc
+let margin[3] = stc - dtc
+let unit_margin_mv = 1e3 * vecmin(margin[0,1])
+let cascode_margin_mv = 1e3 * vecmin(margin[2,3])
+meas tran ramp_peak max v(xdut.iramp) from=70u to=170u
+meas tran vth_v avg v(xdut.vth) from=70u to=170u
+
+* SWITCHED RAIL AND BIAS LINE
+meas tran vdd_v avg v(vdd) from=70u to=170u
+meas tran vsw_min min v(xdut.vdd_sw) from=70u to=170u
+let vdd_sw_droop_pct = 100 * (vdd_v - vsw_min) / vdd_v
+meas tran vbp_avg avg v(xdut.vbp) from=70u to=170u
+meas tran vbp_min min v(xdut.vbp) from=70u to=170u
+let vbp_dip_mv = 1e3 * (vbp_avg - vbp_min)
+
+echo "f_khz = $&f_khz"
+echo "first_period_ppm = $&first_period_ppm"
+echo "unit_margin_mv = $&unit_margin_mv"
+echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "vdd_sw_droop_pct = $&vdd_sw_droop_pct"
+echo "vbp_dip_mv = $&vbp_dip_mv"
+.endc
 .end

@@ -15,16 +15,16 @@ PERIOD_DECK = """.include "{root}/spice/badro.spice"
 .param code={code}
 .save v(clk)
 .tran 10n {stop}u 0 100n
+.meas tran t1 when v(clk)={{vdd / 2}} rise=1
 .meas tran t2 when v(clk)={{vdd / 2}} rise=2
-.meas tran t3 when v(clk)={{vdd / 2}} rise=3
 """
 
 
-def period(name, code, temp=None, vdd=None, stop=170):
-    """One period of clk, from the second rising edge to the third."""
+def period(name, code, temp=None, vdd=None, stop=110):
+    """One period of clk, from the first rising edge to the second, which is already a settled one."""
     found = simulate(name, f"BADRO period at code {code}", PERIOD_DECK.format(code=code, root=ROOT, stop=stop),
-                     ["t2", "t3"], temp, vdd)
-    return found["t3"] - found["t2"]
+                     ["t1", "t2"], temp, vdd)
+    return found["t2"] - found["t1"]
 
 
 def trimmed():

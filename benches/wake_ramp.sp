@@ -8,7 +8,7 @@ BADRO wake-up on a supply ramp: VDD rises over 1 ms with pd held low
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10n 1.45m 0 100n
+tran 10n 1.25m 0 100n
 wrdata wake.dat v(pd) v(clk) v(clk_ok)
 .endc
 .end

@@ -4,7 +4,7 @@
 * The header is cut in power-down, so the bit, its gates and the counter leak nothing. It must
 * refill the decoupling cap between clock edges only, so a long, narrow device is enough.
 xphdr vdd_sw pd VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 13 uA at slow, 0.3 nA off at fast, 85 C
-xcsw vdd_sw VSS cap_cmim w=15u l=15u                                                          ; 0.34 pF, 0.1 V droop per 30 fC edge
+xcsw vdd_sw VSS cap_cmim w=32.7u l=32.7u                                                      ; 1.6 pF: a 75 fC edge droops it 47 mV
 
 * ALWAYS-ON RESET
 * rst = pd or not bias_ok. It clears the bit and the counter, and holds both caps discharged, so
@@ -31,8 +31,13 @@ xnb1 qb sa VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 xnb2 qb q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * COUNTER CLOCK AND FLAG
-xpck ctl_clk qb vdd_sw vdd_sw sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnck ctl_clk qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ctl_clk = q while the count runs. ok_raw stops it low once the count is full, so the four
+* flip-flops draw no clock charge from vdd_sw after clk_ok. ok_raw rises only after the
+* eighth edge has passed every flip-flop, and only its own flip-flop changes on that edge.
+xpck1 nck ok_raw vdd_sw vdd_sw sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    ; nor2 of qb and ok_raw
+xpck2 ctl_clk qb nck vdd_sw sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnck1 ctl_clk qb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnck2 ctl_clk ok_raw VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpok okb ok_raw vdd_sw vdd_sw sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnok okb ok_raw VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -2,16 +2,20 @@
 
 * CASCODE BIAS
 * A 5 nA copy sets an NMOS sink that pulls the same current through a long PMOS diode. The
-* diode runs at about six times the unit's current density, so vcas sits one Vdsat plus a
-* margin below vbp and the mirror devices stay just in saturation (wide-swing cascode).
-xpa  na vbp VDD VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; 5 nA, IC 3 like the unit
+* diode runs at 250 times the cascodes' current density, all in weak to moderate inversion, so
+* the units keep Vdsat + 50 mV at slow, -20 C while the cascodes stay saturated at fast, 85 C,
+* 1.08 V with vth at 0.52 V. A strong-inversion diode spread that margin twice as much.
+xpa  na vbp VDD VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; 5 nA, 1/10 of the unit's W/L
 xna  na na foot VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u      ; IC 0.1, gm/ID 28
 xnb  vcas na foot VSS sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; sink matched to xna
-xpc1 vcas vcas c1 VDD sg13_lv_pmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; diode of four in series, L 96 um
-xpc2 c1 vcas c2 VDD sg13_lv_pmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; IC about 18, |Vgs| 0.64 V at tt
-xpc3 c2 vcas c3 VDD sg13_lv_pmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpc4 c3 vcas VDD VDD sg13_lv_pmos w=0.15u l=24u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpcd vcas vcas ncd VDD sg13_lv_pmos w=0.3u l=78u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; diode, IC 6, |Vgs| 0.66 V at tt
+xpcs ncd pd VDD VDD sg13_lv_pmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u     ; diode cut in pd, 2 mV at 5 nA
+xccas vcas VDD cap_cmim w=11.5u l=11.5u                                                 ; 0.2 pF: a swap kicks vcas under 1.5 mV
 xnpd na pd VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; sink off in pd
+
+* vcas is held at VSS in pd and the diode pulls it up at enable within about a microsecond,
+* where the 5 nA sink alone would need tens of microseconds to pull it down from VDD.
+xncl vcas pd VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * POWER-DOWN FOOT
 * A long NMOS off at VDD leaks about 8 nA per um at fast, 85 C, so the sink pair stands on a
@@ -21,8 +25,11 @@ xnib pdb pd VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd
 xnft foot pdb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; 2 kOhm on, 0.1 nA off
 
 * RAMP CURRENT
-xpr  nr vbp VDD VDD sg13_lv_pmos w=0.6u l=8u as=0.204p ad=0.204p ps=1.88u pd=1.88u      ; unit, 50 nA, IC 3.1, Vdsat 0.13 V
-xprc iramp vcas nr VDD sg13_lv_pmos w=2.4u l=8u as=0.816p ad=0.816p ps=5.48u pd=5.48u   ; cascode, IC 0.8, Vdsat 0.09 V
+* Units of 53 um2 at IC 2.6 (gm/ID 14) put Ith/Iramp at 0.61% sigma (30 samples at tt).
+* Cascode bulks sit on their sources, in wells of their own, so body effect does not eat
+* the units' margin.
+xpr  nr vbp VDD VDD sg13_lv_pmos w=2.2u l=24u as=0.748p ad=0.748p ps=5.08u pd=5.08u     ; unit, 52 nA, Vdsat 0.15 V
+xprc iramp vcas nr nr sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u  ; cascode, IC 0.025, Vdsat 0.1 V
 
 * HOLD
 * While rst holds both caps discharged, neither steering switch is on. The ramp current is sunk
@@ -32,8 +39,8 @@ xnh1 iramp hold nh VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 xnh2 nh hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * THRESHOLD CURRENT
-xpt  nt vbp VDD VDD sg13_lv_pmos w=0.6u l=8u as=0.204p ad=0.204p ps=1.88u pd=1.88u      ; matched to xpr, Ith = Iramp
-xptc vth vcas nt VDD sg13_lv_pmos w=2.4u l=8u as=0.816p ad=0.816p ps=5.48u pd=5.48u     ; matched to xprc
+xpt  nt vbp VDD VDD sg13_lv_pmos w=2.2u l=24u as=0.748p ad=0.748p ps=5.08u pd=5.08u     ; matched to xpr, Ith = Iramp
+xptc vth vcas nt nt sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u    ; matched to xprc
 
 * THRESHOLD RESISTOR
 * Rth = 6.0 MOhm: 97% rppd (+170 ppm/K) and 3% rhigh (-2300 ppm/K), about +95 ppm/K in all.
