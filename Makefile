@@ -1,12 +1,15 @@
 # BADRO build, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/badro.toml
+LAYOUT_ENV := build/layout-venv
+LAYOUT_CELLS := badro_bias
 
 include mk/ctl.mk
 
-.PHONY: all netlists tables test typical signoff check clean
+.PHONY: all netlists layout layout-plot tables test typical signoff check clean
 
 all: netlists
 
@@ -16,6 +19,23 @@ netlists: ctl build/spice/badro_ramp.spice
 build/spice/badro_ramp.spice: scripts/gen_ramp.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/gen_ramp.py $@
+
+# LAYOUT
+# The drawing script needs KLayout's module for the kit's PCells, so its environment keeps the
+# system site packages of $(PYTHON_EXE) and adds gdstk.
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+$(LAYOUT_ENV)/installed: layout/requirements.txt
+	rm -rf $(LAYOUT_ENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_ENV)
+	$(LAYOUT_ENV)/bin/python -m pip install -q -r $<
+	touch $@
+
+build/layout/%.gds: layout/draw_core.py $(LAYOUT_ENV)/installed
+	$(LAYOUT_ENV)/bin/python layout/draw_core.py $* $@
+
+layout-plot: build/layout/badro_bias.gds
+	$(LAYOUT_ENV)/bin/python layout/plot_layout.py $< doc/layout_bias.png
 
 tables:
 	$(PYTHON) tables/mos_sweep.py
@@ -32,15 +52,17 @@ typical: netlists
 	$(SIGNOFF) sim $(CONFIG) wave --corner tt
 	$(PYTHON) scripts/plot_wave.py build/signoff/badro.sim.wave/spec/wave/tt/wave.dat doc/waveform.png
 
-signoff: netlists
+signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/bias.toml
 
 clean:
 	rm -rf build
 
 # What CI runs: build from source, the tests, the whole sign-off, and the open items.
-check: netlists
+check: netlists layout
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/bias.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending
