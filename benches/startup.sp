@@ -58,14 +58,19 @@ meas tran vok2 find v(vdd2) when ok2r=0 rise=last
 meas tran iok2 find i2 when ok2r=0 rise=last
 
 * FIGURES
-* a band that is left again at the end of a window is no settling
-if devend1 > 0 or devend2 > 0
-  echo "Error: copied current not settled at the end of a window"
-  quit 1
-end
+* A current still outside its band at the end of a window has not settled: the settling time is
+* then the whole window, a figure that fails the row.
 let t1 = (tin1 - 10u)*1e6
+if devend1 > 0
+  echo "copied current not settled by 240 us in case 1"
+  let t1 = 230
+end
 * below 0: within 5% before VDD reached 90%
 let t2 = (tin2 - t90)*1e6
+if devend2 > 0
+  echo "copied current not settled by 1.15 ms in case 2"
+  let t2 = 1150 - t90*1e6
+end
 if t1 > t2
   let t_settle_us = t1
 else
