@@ -20,6 +20,7 @@ build/spice/badro_ramp.spice: scripts/gen_ramp.py
 tables:
 	$(PYTHON) tables/mos_sweep.py
 	$(PYTHON) tables/stage_delay.py
+	$(PYTHON) tables/switch_sweep.py
 	$(PYTHON) tables/plot_gmid.py tables/mos_gmid.csv doc/gmid_ic.png
 
 test: netlists

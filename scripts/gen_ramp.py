@@ -5,6 +5,8 @@ import sys
 UNIT_SIDE_UM = 3.83        # cap_cmim 3.83 x 3.83 um: 22 fF
 MAIN_SIDE_UM = 35.6        # cap_cmim 35.6 x 35.6 um: 1.90 pF; 32.768 kHz at code 24, typical
 BITS = 6
+SWITCH_UNIT_W_UM = 0.3     # sg13_hv_nmos minimum width, bit 0
+SWITCH_L_UM = 0.45         # sg13_hv_nmos minimum length
 
 
 def mos(name, drain, gate, source, bulk, model, width, length, note=""):
@@ -36,18 +38,21 @@ def netlist():
              mos("xnd2", "dm", "dis", "VSS", "VSS", "sg13_lv_nmos", 0.3, 0.13, "stacked against leakage"),
              "",
              "* TRIM ARRAY",
-             "* Bit i is 2^i unit caps. An off bit floats, and should leak little against its own",
-             "* displacement current (0.8 nA a unit at fast, 85 C), so every bit has the same narrow",
-             "* stack of two switches (0.14 nA off at 0.5 V, fast, 85 C); its RC at bit 5 stays far",
-             "* below the ramp time.",
+             "* Bit i is 2^i unit caps over one thick-oxide switch 2^i units wide. An off bit floats,",
+             "* so its switch must leak little against the bit's displacement current (1 nA a unit at",
+             "* fast, 85 C), or the small bits stay partly connected and the carries step too far.",
+             "* Thick oxide leaks under 1% of it in every bit. The width follows the bit so that every",
+             "* plate has the same RC (0.35 ns at tt) and dips by less than 10 mV at discharge.",
              ]
+    notes = {0: "5 pA off at fast, 85 C (0.5% of its unit); 16 kOhm on at tt",
+             5: "49 pA off at fast, 85 C (0.15% of its caps); 0.5 kOhm on at tt"}
     for bit in range(BITS):
         bottom = f"b{bit}"
         for unit in range(2 ** bit):
             lines.append(f"xc{bit}_{unit} ramp {bottom} cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u")
-        lines.append(mos(f"xn{bit}a", bottom, f"trim{bit}", f"s{bit}", "VSS", "sg13_lv_nmos", 0.15, 0.13,
-                         "" ))
-        lines.append(mos(f"xn{bit}b", f"s{bit}", f"trim{bit}", "VSS", "VSS", "sg13_lv_nmos", 0.15, 0.13))
+        width = round(SWITCH_UNIT_W_UM * 2 ** bit, 2)
+        lines.append(mos(f"xn{bit}", bottom, f"trim{bit}", "VSS", "VSS", "sg13_hv_nmos", width, SWITCH_L_UM,
+                         notes.get(bit, f"{2 ** bit} x bit 0")))
     lines.append(".ends badro_ramp")
     return "\n".join(lines) + "\n"
 

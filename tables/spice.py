@@ -20,6 +20,7 @@ def header(corner):
     c = CORNERS[corner]
     return "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib {c['mos']}",
+        f".lib {MODELS}/cornerMOShv.lib {c['mos']}",
         f".lib {MODELS}/cornerRES.lib {c['res']}",
         f".lib {MODELS}/cornerCAP.lib {c['cap']}",
         f".temp {c['temp']}",
