@@ -40,6 +40,7 @@ layout-plot: build/layout/badro_bias.gds
 tables:
 	$(PYTHON) tables/mos_sweep.py
 	$(PYTHON) tables/stage_delay.py
+	$(PYTHON) tables/switch_sweep.py
 	$(PYTHON) tables/plot_gmid.py tables/mos_gmid.csv doc/gmid_ic.png
 
 test: netlists
