@@ -84,10 +84,69 @@ Cause: each unit cap had its own 0.3 um bottom-plate switch. An off bit floats, 
 bits stayed half connected and code 0 was 35% too slow. Fix: one narrow stack of two switches a
 bit (0.14 nA off), which gave a span of 1.707 at fast.
 
-## Trim array: largest step 1.32% at fast, 85 C (second cut, not yet fixed)
+## Trim array: largest step 1.32% at fast, 85 C (second cut)
 Cause: the same leakage, now 17% of the smallest bit's displacement current, keeps the small
 off bits slightly connected, so each carry adds more than one unit (1.23 to 1.34% at the carries
 3 to 4, 7 to 8, 15 to 16 and 31 to 32, against 1.02% at 0 to 1). A stack of three or four
-switches leaks only 0.09 or 0.06 nA, too little gain. The remedy left is an off state that is
-driven, not floating (the off bottom plate shorted to the ramp), which moves the leakage to the
-on bits and is still to be tried.
+switches leaks only 0.09 or 0.06 nA, too little gain.
+
+## Trim array: third cut, thick-oxide switches scaled with the bit
+Fix of the two entries above. Each bit now has one sg13_hv_nmos switch of W = 2^i x 0.3 um and
+L = 0.45 um, so leakage and on-resistance per unit of capacitance are the same in every bit. Off,
+bit 0 leaks 5 pA and bit 5 49 pA at fast, 85 C (0.5% and 0.15% of their displacement current,
+against 17% for the old bit 0), and the off plates trail the ramp by 1.6% down to 1.1% in every
+bit. An on plate dips 7 to 9 mV below VSS at discharge (benches/ramp.sp at fast), where the old
+bit 5 dipped 73 mV. The largest step is 1.108% at tt, 1.103% at slow and 1.107% at fast, at the
+carry 0 to 1, and the span is 1.70 at every corner (`signoff sim signoff/badro.toml tune` at
+each corner, schematic, 2026-12-25).
+
+## Tune bench: a bit switched off while its cap charges reads short for many periods
+Cause: the tune bench changes the code while the oscillator runs. A bit that turns off in the
+middle of a charge keeps that charge, and the next discharge drives its floating plate about
+0.13 V below VSS; the thick-oxide switch leaks so little that the plate takes many periods to
+come back, and the half periods meanwhile run 0.1% short. At tt the carry 31 to 32 reads 0.79%
+where the settled step is about 0.84%. Not fixed: the trim code is static in the product (the
+port table says so), and the largest step, which the row judges, is the carry 0 to 1, which
+turns a bit on and is not affected.
+
+## Mirror: unit devices at the knee when cold
+Cause: the cascode-bias diode (four 0.15/24 um PMOS in series at 5 nA) ran in strong inversion,
+so the units' drain-source voltage grew with the PTAT current and the mobility's fall and
+spread from 0.134 V at slow to 0.34 V at fast, against a Vdsat of 0.11 to 0.20 V. Any diode that
+kept 50 mV at slow left the cascodes no room at fast, 85 C, 1.08 V. Fix: cascodes of 9.6/1 um in
+weak inversion (IC 0.025) with their bulk on their source, and one 0.3/78 um diode at 250 times
+their current density. The units keep 54 mV above Vdsat at slow and the cascodes 26 mV at fast,
+85 C, 1.08 V (`signoff sim signoff/badro.toml osc`, schematic, 2026-12-25).
+
+## Mirror: threshold over ramp current spread 1.9% under mismatch
+Cause: 0.6/8 um units at gm/ID 14 have a current mismatch of 2% sigma (the kit's 2.2 mV um for
+the threshold of a PMOS). Fix: 2.2/24 um units at the same inversion coefficient, 53 um2 each:
+0.66% sigma over 30 fixed-seed samples (`signoff sim signoff/badro.toml mirror --samples 30`).
+vbp carries 1.3 pF more gate, which the bias settles within its start-up time.
+
+## Switched rail: vdd_sw drooped 16 to 22% at every clk edge
+Cause: 0.34 pF of decoupling against about 75 fC an edge, and the counter clocked on every edge
+for ever. Fix: 1.6 pF of cap_cmim, and a counter clock that stops low once clk_ok is set (a NOR
+of qb and ok_raw in the latch). The droop is 5.0% at slow, 5.7% at tt and 7.4% at fast.
+
+## Start-up bench: a loop that did not settle gave an error, not a figure
+Cause: the bench quit when the copied current was still outside its band at the end of a
+window, so a start-up fault made the run fail to measure and the fault check counted no catch.
+Fix: such a window reports its whole length as the settling time, which fails the row.
+
+## Bias layout: a PCell size without its unit drew a device a metre wide
+Cause: the kit's PCells read a bare number as metres, and the drawing ran out of memory. Fix:
+layout/draw_core.py passes every PCell parameter as a string with its unit.
+
+## Bias layout: vbp open between the unit diode and the narrow copies
+Cause: the gate of a 0.15/8 um PMOS lies 30 nm off that of a 0.6/8 um one, so two gate lines
+were drawn and LVS found vbp missing two gates. Fix: one gate line position for the column.
+
+## Bias layout: first DRC run
+Cause: rhigh bars at 1.0 um pitch left gaps in their implant and block layers (pSD.b, EXTB.b,
+EXTB.c, Sal.b), small Metal4 pads (M4.d), two overlapping vias of one net (V1.a), pSD gaps in
+the PMOS stacks and one via at the end of a tie (V1.c1). Fix: a 0.8 um bar pitch under one
+implant, EXTBlock and SalBlock region for the whole string, 0.4 um Metal4 pads, stubs that meet
+a track close together share one via through a Metal1 patch, one pSD region a PMOS stack, and
+the channel moved 0.2 um. Before DRC, Metal1 stubs of different nets at one height in a shared
+channel and Metal3 of VSS against cok under the caps were found and moved.
