@@ -9,7 +9,7 @@ LAYOUT_CELLS := badro_bias
 
 include mk/ctl.mk
 
-.PHONY: all netlists layout layout-plot tables test typical signoff check clean
+.PHONY: all netlists layout layout-plot tables test typical crossings trim-mismatch signoff check clean
 
 all: netlists
 
@@ -52,6 +52,16 @@ typical: netlists
 	$(SIGNOFF) sim $(CONFIG) current --corner tt
 	$(SIGNOFF) sim $(CONFIG) wave --corner tt
 	$(PYTHON) scripts/plot_wave.py build/signoff/badro.sim.wave/spec/wave/tt/wave.dat doc/waveform.png
+
+# Outside CI: each block's shortest bench at the crossing corners (doc/crossings.md), and the
+# one-shot trim at slow under 10 fixed-seed mismatch samples (README).
+CROSSINGS := ss_cold_lo,ss_cold_hi,ff_hot_lo,ss_passive_best,ff_passive_worst,sf_cold_lo,sf_hot_lo,fs_cold_lo,fs_hot_lo
+
+crossings: netlists layout
+	$(SIGNOFF) sim benches/crossings.toml startup mirror ramp comp osc --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+
+trim-mismatch: netlists layout
+	$(SIGNOFF) sim benches/trim_mismatch.toml trim --corner slow -j 3 --out build/trim-mismatch
 
 signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)

@@ -150,3 +150,28 @@ implant, EXTBlock and SalBlock region for the whole string, 0.4 um Metal4 pads, 
 a track close together share one via through a Metal1 patch, one pSD region a PMOS stack, and
 the channel moved 0.2 um. Before DRC, Metal1 stubs of different nets at one height in a shared
 channel and Metal3 of VSS against cok under the caps were found and moved.
+
+## Comparator: 0.42 to 0.59 us of delay at its own corner's bias
+Cause: the tail was a copy of vbp, whose PTAT current falls to 28 to 37 nA when cold, and the
+old bench fed a fixed 50 nA. Fix: benches/comp.sp takes the bias, the threshold and the ramp
+from badro_bias, badro_mirror and badro_ramp at the corner. The tail is now two sources, a small
+copy of vbp and a larger one on a local line vbl, which an NMOS pair of unequal length makes
+nearly flat over the corners (76 nA at slow, 69 at tt, 128 at fast). The output chain and the
+second-stage load sit on local lines too, so a trip no longer kicks vbp (0.13 to 0.35 mV,
+against 12 to 23 mV). Delay 0.335 / 0.310 / 0.229 us at tt / slow / fast (`signoff sim
+signoff/badro.toml comp --corner tt,slow,fast`, schematic comparator, 2026-12-25).
+
+## Comparator: a 48 um2 input pair slowed the oscillator by 4.4%
+Cause: the pair's gate sits on the ramp, and 12/4 um fingers (chosen for a 1.2 mV offset) added
+about 0.12 pF to the 2.5 pF that sets the period: 31.29 kHz at tt against 32.73 kHz with a
+12 um2 pair. The frequency at slow then comes near the freq_reach floor. Fix: 8/2 um (16 um2),
+1.40 mV sigma over 30 samples. A longer load (L 25 um) would have lowered the offset to
+1.22 mV but took the delay to 0.48 us at tt, so the load stays at L 17 um.
+
+## Time step too small at regenerative edges under mismatch
+Cause: with reltol 1e-4, one run in about ten under fixed-seed mismatch (the one-shot trim at
+slow, 10 samples) and one comparator offset run in 120 stopped with 'timestep too small' at the
+trip of the bias_ok timer (n1 falls while n2 cuts its keeper) or at the comparator's second
+stage. Any small change (1 fF on a node, another seed) moved the failure elsewhere. Fix:
+reltol 5e-5 for every run, which passed every stalled case at a quarter more CPU; rshunt
+1e14 Ohm passed two of the three cases and was not taken.
