@@ -57,8 +57,11 @@ typical: netlists
 # one-shot trim at slow under 10 fixed-seed mismatch samples (README).
 CROSSINGS := ss_cold_lo,ss_cold_hi,ff_hot_lo,ss_passive_best,ff_passive_worst,sf_cold_lo,sf_hot_lo,fs_cold_lo,fs_hot_lo
 
+CROSSING_BENCHES ?= startup mirror ramp comp osc
+CROSSING_OUT ?= build/crossings
+
 crossings: netlists layout
-	$(SIGNOFF) sim benches/crossings.toml startup mirror ramp comp osc --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out $(CROSSING_OUT)
 
 trim-mismatch: netlists layout
 	$(SIGNOFF) sim benches/trim_mismatch.toml trim --corner slow -j 3 --out build/trim-mismatch

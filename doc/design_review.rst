@@ -84,3 +84,82 @@ run that covers it.
      - The port table requires pd to stay high until VDD is within 1.08 to 1.32 V. No supply
        detector was added.
      - wake_ramp_count checks the edge count on a 1 ms ramp; frequency on a ramp is not judged.
+
+The first whole circuit was reviewed the same way, on its schematic at the three corners, at
+crossing corners, under fixed-seed mismatch and at inner nodes (D1 to D10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Every trim bit had the same switch stack, so at fast, 85 C the small off bits leak a
+       larger share of their displacement current and stay partly connected; the carries step
+       1.23 to 1.34% against 1.2%.
+     - serious
+     - Third attempt: one thick-oxide sg13_hv_nmos switch a bit, 2^i x 0.3 um wide, so leakage
+       and RC per unit of capacitance are equal in every bit. Largest step 1.108 / 1.103 /
+       1.107% at tt / slow / fast.
+     - trim_step at every corner (tune bench).
+   * - D2
+     - The untrimmed frequency has about 3% sigma of mismatch, mostly the Ith/Iramp mirror; a
+       draw 2 sigma slow at the slow corner needs more reach than the trim has.
+     - serious
+     - Mirror units 2.2/24 um at the same IC (0.66% sigma of Rth Ith/Iramp); comparator pair
+       and load sized for 1.40 mV offset sigma within the ramp's capacitance and the delay.
+     - own rows threshold_ratio and comp_offset (30 samples, tt); make trim-mismatch (slow,
+       10 samples, outside CI).
+   * - D3
+     - The comparator bench fed a fixed 50 nA, 0.3 V and 20 mV/us; at its own corner's bias the
+       delay was 0.42 to 0.59 us against 0.4 us.
+     - serious
+     - The bench takes its bias, threshold and ramp from the blocks at the corner; the tail is
+       a small PTAT copy plus a nearly flat copy from a local line.
+     - comp_delay at every corner, on the schematic (badro.toml) and on the drawn comparator
+       (comp.toml).
+   * - D4
+     - vdd_sw fell 16 to 22% at every clk edge, also after clk_ok.
+     - serious
+     - 1.6 pF of cap_cmim on vdd_sw and a counter clock that stops once clk_ok is set.
+     - own row vdd_sw_droop at every corner (osc bench).
+   * - D5
+     - The unit mirror devices kept 0.134 V of drain-source voltage at slow against a Vdsat
+       of 0.13 to 0.17 V.
+     - serious
+     - Weak-inversion cascodes with their bulk on their source, a dense cascode-bias diode and
+       vcas decoupled to VDD.
+     - own rows mirror_unit_margin (every corner) and mirror_cascode_margin (fast, 1.08 V).
+   * - D6
+     - Each trip pulled vbp down 12 to 23 mV through the output chain's limiters.
+     - moderate
+     - The output chain and the second-stage load run from local bias lines of the comparator.
+     - own row vbp_dip at every corner (osc bench).
+   * - D7
+     - The active current reached 0.87 uA at fast and only tt was judged.
+     - moderate
+     - An own row at every corner; the README gives the current over the range.
+     - own row idd_range (current bench at every corner).
+   * - D8
+     - CI took 39 minutes on 8 cores against an aim of 30.
+     - moderate
+     - chgtol 1e-15 with trtol 1; stop times cut to what each bench needs, the first period
+       after release checked to be a settled one.
+     - CI's own time, in the README.
+   * - D9
+     - .ci/run installed with pip into the system Python, which Debian refuses.
+     - moderate
+     - A virtual environment under build/; the layout's environment is made from $PYTHON_EXE.
+     - .ci/run on a clean clone with an empty HOME.
+   * - D10
+     - vth (6 MOhm) and vcas can pick up dis, clk and vdd_sw edges; benches feed VDD from an
+       ideal source.
+     - minor
+     - In the drawn comparator, inn and vbp are kept away from the switching nets or shielded;
+       the routing between blocks is not drawn yet and keeps its estimated loads.
+     - drift on the extracted core; the datasheet's supply-step curve is not built yet
+       (signoff/pending).
