@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/badro.toml
 LAYOUT_ENV := build/layout-venv
-LAYOUT_CELLS := badro_bias
+LAYOUT_CELLS := badro_bias badro_comp
 
 include mk/ctl.mk
 
@@ -34,8 +34,9 @@ $(LAYOUT_ENV)/installed: layout/requirements.txt
 build/layout/%.gds: layout/draw_core.py $(LAYOUT_ENV)/installed
 	$(LAYOUT_ENV)/bin/python layout/draw_core.py $* $@
 
-layout-plot: build/layout/badro_bias.gds
-	$(LAYOUT_ENV)/bin/python layout/plot_layout.py $< doc/layout_bias.png
+layout-plot: build/layout/badro_bias.gds build/layout/badro_comp.gds
+	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_bias.gds doc/layout_bias.png
+	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_comp.gds doc/layout_comp.png 900 720
 
 tables:
 	$(PYTHON) tables/mos_sweep.py
@@ -56,6 +57,7 @@ typical: netlists
 signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/bias.toml
+	$(SIGNOFF) run signoff/comp.toml
 
 clean:
 	rm -rf build
@@ -65,5 +67,6 @@ check: netlists layout
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/bias.toml
+	$(SIGNOFF) run signoff/comp.toml
 	@echo "== signoff/pending"
 	@cat signoff/pending

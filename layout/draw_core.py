@@ -83,12 +83,16 @@ class Kit:
         self.variants = {}
         self.scratch = tempfile.TemporaryDirectory()
 
-    def __call__(self, kind, **params):
+    def __call__(self, kind, ng=1, **params):
+        if ng > 1:
+            params["ng"] = ng
         name = "_".join([kind, *(f"{key}{value}" for key, value in params.items())]).replace(".", "p")
         if name not in self.variants:
             layout = kdb.Layout()
             layout.dbu = 0.001
-            pcell = layout.create_cell(kind, "SG13_dev", {key: f"{value}u" for key, value in params.items()})
+            # sizes in um; the finger count is a plain number
+            values = {key: value if key == "ng" else f"{value}u" for key, value in params.items()}
+            pcell = layout.create_cell(kind, "SG13_dev", values)
             options = kdb.SaveLayoutOptions()
             options.add_cell(pcell.cell_index())
             options.write_context_info = False
@@ -101,14 +105,19 @@ class Kit:
         return self.variants[name]
 
     def width(self, specs):
-        return max(union(boxes(self(spec[1], w=spec[2], l=spec[3]), ACTIV)).x1 for spec in specs)
+        return max(union(boxes(self(spec[1], fingers(spec), w=spec[2], l=spec[3]), ACTIV)).x1 for spec in specs)
+
+
+def fingers(spec):
+    return spec[8] if len(spec) > 8 else 1
 
 
 class Mos:
-    def __init__(self, name, nets, pins, body, implant):
-        self.name, self.nets = name, nets
+    def __init__(self, name, nets, pins, body, implant, top=None, ng=1):
+        self.name, self.nets, self.ng = name, nets, ng
         self.left, self.gate, self.right = pins
         self.body, self.implant = body, implant
+        self.top = self.gate.y1 if top is None else top  # highest Metal1
 
 
 # BLOCK
@@ -154,7 +163,9 @@ class Block:
     def stub(self, net, pin, x, y=None):
         """Metal1 from a pin across to the track at x."""
         y = pin.yc if y is None else y
-        x0, x1 = (pin.x0, x + REACH) if x > pin.xc else (x - REACH, pin.x1)
+        x0, x1 = min(pin.x0, x - REACH), max(pin.x1, x + REACH)
+        if x1 - x0 < 0.4:  # a track right over the pin: a pad large enough for M1.d
+            x0, x1 = x - 0.2, x + 0.2
         self.box(M1, Box(x0, y - STUB / 2, x1, y + STUB / 2))
         self.via1(net, x, y)
 
@@ -172,8 +183,10 @@ class Block:
             self.box(M2, Box(x - WIRE / 2, y0, x + WIRE / 2, y1))
 
     # DEVICES
-    def mos(self, name, kind, w, l, x, y, left, gate, right, contact="center"):
+    def mos(self, name, kind, w, l, x, y, left, gate, right, contact="center", ng=1):
         """A kit MOS at (x, y), channel along x, with a gate contact drawn above it."""
+        if ng > 1:
+            return self.comb(name, kind, w, l, ng, x, y, left, gate, right)
         cell = self.kit(kind, w=w, l=l)
         self.place(cell, x, y)
         strips = sorted((b.moved(x, y) for b in boxes(cell, M1)), key=lambda b: b.x0)
@@ -196,16 +209,47 @@ class Block:
         implant = union(implant).moved(x, y) if implant else None
         return Mos(name, (left, gate, right), (strips[0], pad, strips[-1]), body, implant)
 
+    def comb(self, name, kind, w, l, ng, x, y, source, gate, drain):
+        """A multi-finger kit MOS: sources joined below, drains and the gate bar above, each free to leave either way."""
+        cell = self.kit(kind, ng, w=w, l=l)
+        self.place(cell, x, y)
+        strips = sorted({b.x0: b for b in (b.moved(x, y) for b in boxes(cell, M1))}.values(), key=lambda b: b.x0)
+        active = union(boxes(cell, ACTIV)).moved(x, y)
+        poly = union(boxes(cell, POLY)).moved(x, y)
+        top = active.y1
+
+        # gate bar over the finger ends, its contact raised above the drain bar
+        self.box(POLY, Box(poly.x0, top + 0.1, poly.x1, top + 0.84))
+        self.cut(CONT, poly.xc, top + 0.69, size=CUT)
+        pad = self.box(M1, Box(poly.xc - 0.21, top + 0.58, poly.xc + 0.21, top + 0.8))
+
+        sources, drains = strips[0::2], strips[1::2]
+        for strip in sources:
+            self.box(M1, Box(strip.x0, active.y0 - 0.4, strip.x1, strip.y1))
+        for strip in drains:
+            self.box(M1, Box(strip.x0, strip.y0, strip.x1, top + 0.4))
+        low = self.box(M1, Box(sources[0].x0, active.y0 - 0.4, sources[-1].x1, active.y0 - 0.18))
+        high = self.box(M1, Box(drains[0].x0, top + 0.18, drains[-1].x1, top + 0.4))
+
+        body = Box(min(poly.x0, active.x0), active.y0 - 0.4, max(poly.x1, active.x1), top + 0.84)
+        implant = boxes(cell, PSD)
+        implant = union(implant).moved(x, y) if implant else None
+        return Mos(name, (source, gate, drain), (low, pad, high), body, implant, top=pad.y1, ng=ng)
+
     def column(self, x, y, specs):
-        """Devices stacked upwards from y, each spec (name, kind, w, l, left, gate, right[, contact])."""
+        """Devices stacked upwards from y, each spec (name, kind, w, l, left, gate, right[, contact[, ng]])."""
         placed = []
         for spec in specs:
-            cell = self.kit(spec[1], w=spec[2], l=spec[3])
+            ng = fingers(spec)
+            cell = self.kit(spec[1], ng, w=spec[2], l=spec[3])
+            reach = 0.4 if ng > 1 else 0  # source bar below the fingers
             if placed:
                 below = placed[-1]
                 y = max(below.body.y1 + 0.18 - union(boxes(cell, POLY)).y0,
-                        below.gate.y1 + 0.18 - union(boxes(cell, M1)).y0)
-            placed.append(self.mos(*spec[:4], x, y, *spec[4:]))
+                        below.top + 0.18 - union(boxes(cell, M1)).y0 + reach)
+            else:
+                y += reach
+            placed.append(self.mos(*spec[:4], x, y, *spec[4:8], ng=ng))
         return placed
 
     def implant(self, devices):
@@ -259,8 +303,8 @@ class Block:
 
 
 def channel(x, nets, shields=()):
-    """Track x of each net. A shield track takes no stubs and is listed as NET:shieldN."""
-    return {(f"{net}:shield{index}" if index in shields else net): x + PITCH * index for index, net in enumerate(nets)}
+    """Track x of each net. A shield track takes no stubs and is listed as NET:shieldN; None leaves a track free."""
+    return {(f"{net}:shield{index}" if index in shields else net): x + PITCH * index for index, net in enumerate(nets) if net}
 
 
 # BADRO_BIAS
@@ -430,7 +474,208 @@ def draw_bias(library, kit):
     return block
 
 
-CELLS = {"badro_bias": draw_bias}
+# BADRO_COMP
+# o1 integrates the pair's current, so every femtofarad on it adds delay. It has a track of its own
+# between the core's drain strips and the second stage, and the tracks beside it in the inner
+# channel are held to heights where o1 has none. The output chain has a column of its own, with
+# its inverters' NMOS and PMOS facing each other across the well edge. vbp sits between two VDD
+# tracks, and the switching nets (o2, y1, y2, out) keep to the right with free tracks between them.
+COMP_LEFT = ["fm", "n3q", "n9q", "vbn", "VDD", "vbp", "VDD", "hv", "pdb", "pd"]
+COMP_MIDDLE = ["VSS", "vbl", "vbq", "tail", "pdm", "VDD", "pd", "ft"]
+COMP_PAIR = ["VSS", "VDD", "c1", None, "c2"]
+COMP_STAGE = ["n3t", "en", "af", "y2", "vbq", "vbl", None, "o2", None, "VSS", "s2", "a1", "a2", "VDD"]
+COMP_RIGHT = ["y1", None, "y2", None, "out", "s3", "en", "pd", "pdb", "VSS", "VDD"]
+
+# bias copies, foot, header, tail sources and the power-down inverter
+BIAS_N = [("xfu", "nmos", 0.3, 0.13, "fm", "pdb", "VSS"),
+          ("xft", "nmos", 0.3, 0.13, "fm", "pdb", "ft"),
+          ("xq3s", "nmos", 0.3, 0.13, "n3q", "pdb", "ft"),
+          ("xq3", "nmos", 1, 16, "n3q", "vbn", "vbl"),
+          ("xq9s", "nmos", 0.3, 0.13, "n9q", "pdb", "ft"),
+          ("xq9", "nmos", 0.3, 0.8, "n9q", "vbn", "vbq"),
+          ("xq2", "nmos", 1, 0.4, "vbn", "vbn", "ft"),
+          ("xpdv", "nmos", 0.15, 0.13, "vbn", "pd", "ft"),
+          ("xpdn", "nmos", 0.15, 0.13, "pdb", "pd", "VSS")]
+BIAS_P = [("xph", "pmos", 1, 1, "hv", "pd", "VDD"),
+          ("xq4", "pmos", 0.3, 2, "hv", "vbl", "vbl"),
+          ("xq10", "pmos", 0.15, 8, "hv", "vbq", "vbq"),
+          ("xpu", "pmos", 5.1, 1, "hv", "vbl", "tail", "center", 17),
+          ("xpt", "pmos", 0.4, 16, "hv", "vbp", "tail"),
+          ("xpdp", "pmos", 0.15, 1, "pdb", "pd", "pdm"),
+          ("xpdo", "pmos", 0.15, 1, "VDD", "pd", "pdm"),
+          ("xpdl", "pmos", 0.15, 1, "VDD", "pdb", "vbl"),
+          ("xpdq", "pmos", 0.15, 1, "VDD", "pdb", "vbq")]
+# mirror load and input pair finger by finger, ABBA between dummies
+MIRROR_LOAD = [("dummy_n0", "nmos", 0.3, 17, "VSS", "VSS", "VSS"),
+               ("xn1a", "nmos", 0.3, 17, "ft", "dm", "dm"),
+               ("xn2a", "nmos", 0.3, 17, "ft", "dm", "o1"),
+               ("xn2b", "nmos", 0.3, 17, "ft", "dm", "o1"),
+               ("xn1b", "nmos", 0.3, 17, "ft", "dm", "dm"),
+               ("dummy_n1", "nmos", 0.3, 17, "VSS", "VSS", "VSS")]
+XPD1 = ("xpd1", "nmos", 0.15, 0.13, "ft", "pd", "o1")
+CASCODES = [("xc2", "pmos", 0.5, 1, "c2", "VSS", "o1"),
+            ("xc1", "pmos", 0.5, 1, "c1", "VSS", "dm")]
+INPUT_PAIR = [("dummy_p0", "pmos", 4, 2, "VDD", "VDD", "VDD"),
+              ("xp1a", "pmos", 4, 2, "c1", "inp", "tail", "left"),
+              ("xp2a", "pmos", 4, 2, "c2", "inn", "tail"),
+              ("xp2b", "pmos", 4, 2, "c2", "inn", "tail"),
+              ("xp1b", "pmos", 4, 2, "c1", "inp", "tail", "left"),
+              ("dummy_p1", "pmos", 4, 2, "VDD", "VDD", "VDD")]
+# second stage and hold at the well; the sources on the local lines above a well tie, finger by finger
+STAGE_N = [("xn3", "nmos", 0.3, 0.8, "n3s", "o1", "o2"),
+           ("xn3s", "nmos", 0.3, 0.13, "n3s", "en", "n3t")]
+STAGE_P = [("xpf", "pmos", 0.15, 1, "o1", "y2", "af"),
+           *((f"xp4{unit}", "pmos", 0.3, 2, "VDD", "vbq", "o2") for unit in "ab")]
+LIMITERS = [*((f"xpfl{unit}", "pmos", 0.3, 2, "hv", "vbl", "af") for unit in "abc"),
+            *((f"xl1{unit}", "pmos", 1, 0.5, "hv", "vbl", "a1") for unit in "abcdef"),
+            *((f"xl2{unit}", "pmos", 1, 0.5, "VDD", "vbl", "a2") for unit in "abc"),
+            ("xle", "pmos", 0.3, 2, "hv", "vbl", "en")]
+# output chain: each inverter's NMOS and PMOS meet at the well edge, power-down devices beyond
+CHAIN_N = [("xn3t", "nmos", 0.3, 0.13, "n3t", "en", "VSS"),
+           ("xpde", "nmos", 0.15, 0.13, "VSS", "pd", "en"),
+           ("xpd4", "nmos", 0.15, 0.13, "VSS", "pd", "y1"),
+           ("xs3n", "nmos", 0.15, 0.13, "VSS", "y2", "out"),
+           ("xs2o", "nmos", 0.15, 0.13, "VSS", "y1", "s3"),
+           ("xs2m", "nmos", 0.15, 0.13, "s2", "y1", "s3"),
+           ("xs2n", "nmos", 0.15, 0.13, "s2", "y1", "y2"),
+           ("xs1n", "nmos", 0.15, 0.13, "VSS", "o2", "y1")]
+CHAIN_P = [("xs1p", "pmos", 0.15, 0.5, "a1", "o2", "y1"),
+           ("xs2p", "pmos", 0.15, 0.5, "a2", "y1", "y2"),
+           ("xs3p", "pmos", 0.3, 1, "VDD", "y2", "out"),
+           ("xpd2", "pmos", 0.15, 1, "o2", "pdb", "VDD"),
+           ("xpd3", "pmos", 0.15, 0.5, "VDD", "pdb", "y2")]
+XQ1 = ("xq1", "pmos", 0.15, 64, "vbn", "vbp", "VDD", "left")
+
+
+def wire(block, devices, left, right, gates="right"):
+    """Left pins to the channel on the left, right pins to the one on the right, gates and finger bars to
+    either; a pin whose net is in neither (a gate line) is left to the caller."""
+    for mos in devices:
+        if mos.name.startswith("dummy"):
+            block.dummy(mos, left[mos.nets[0]])
+            continue
+        for net, pin in zip(mos.nets, (mos.left, mos.gate, mos.right)):
+            if pin is mos.gate and gates is None:
+                continue
+            if pin is mos.gate or mos.ng > 1:
+                sides = (right, left) if pin is mos.gate and gates == "right" else (left, right)
+                side = next((side for side in sides if net in side), None)
+            else:
+                side = left if pin is mos.left else right
+            if side is not None and net in side:
+                block.stub(net, pin, side[net])
+
+
+def height(kit, specs):
+    """Top of a column drawn from y = 0."""
+    return Block(gdstk.Library(), kit, "scratch").column(0, 0, specs)[-1].body.y1
+
+
+def draw_comp(library, kit):
+    block = Block(library, kit, "badro_comp")
+
+    # FLOORPLAN
+    left = channel(0.0, COMP_LEFT, shields=(6,))
+    col1 = max(left.values()) + 0.6
+    middle = channel(col1 + kit.width(BIAS_N + BIAS_P) + 0.6, COMP_MIDDLE)
+    col2 = max(middle.values()) + 0.6
+    drain = col2 + kit.width(MIRROR_LOAD)  # right end of the core's drain strips
+    # dm and tail run over the drain strips. The inner channel has four places: o1 in the second,
+    # the others each shared by nets far apart in height.
+    places = [drain + 0.6 + PITCH * index for index in range(4)]
+    inner = {"dm": drain - 0.15, "tail": drain - 0.15, "o1": places[1], "hv": places[0], "n3s": places[3], "VDD": places[3]}
+    col3 = places[-1] + 0.6
+    stage = channel(col3 + kit.width(STAGE_N + STAGE_P + LIMITERS) + 0.6, COMP_STAGE)
+    col4 = max(stage.values()) + 0.6
+    right = channel(col4 + kit.width(CHAIN_N + CHAIN_P) + 0.6, COMP_RIGHT)
+    edge = max(max(right.values()), col1 + kit.width([XQ1])) + 0.5
+    bottom_tie, start = -2.0, -0.4
+
+    # NMOS ROWS
+    # The stacks hang from the well, so the load, the second stage and the inverters meet the
+    # PMOS across it; the one substrate tie below is within LU.b of every row.
+    core = height(kit, [XPD1]) + 0.36 + height(kit, MIRROR_LOAD)
+    top = start + max(height(kit, BIAS_N), core, height(kit, CHAIN_N))
+    bias_n = block.column(col1, top - height(kit, BIAS_N), BIAS_N)
+    xpd1 = block.column(drain - kit.width([XPD1]), top - height(kit, [XPD1]), [XPD1])[0]
+    load = block.column(col2, top - core, MIRROR_LOAD)
+    stage_n = block.column(col3, top - height(kit, STAGE_N), STAGE_N)
+    chain_n = block.column(col4, top - height(kit, CHAIN_N), CHAIN_N)
+    well = top + 0.2
+
+    # PMOS ROWS
+    # The cascodes and the pair stand with their drains under the lines of dm and tail.
+    low = block.tie("ntap1", left["fm"] - 0.4, well + 0.5, middle["VDD"] - left["fm"] + 0.8, 1.0)
+    bias_p = block.column(col1, low.y1 + 0.6, BIAS_P)
+    cascodes = block.column(drain - kit.width(CASCODES), well + 0.4, CASCODES)
+    col2p = drain - kit.width(INPUT_PAIR)
+    pair = block.column(col2p, cascodes[-1].body.y1 + 0.4, INPUT_PAIR)
+    pair_side = channel(col2p - 0.6 - PITCH * (len(COMP_PAIR) - 1), COMP_PAIR)
+    stage_p = block.column(col3, well + 0.4, STAGE_P)
+    mid = block.tie("ntap1", col3, stage_p[-1].body.y1 + 0.5, kit.width(STAGE_P + LIMITERS), 1.0)
+    limiters = block.column(col3, mid.y1 + 0.6, LIMITERS)
+    chain_p = block.column(col4, well + 0.4, CHAIN_P)
+    summit = max(mos.body.y1 for mos in bias_p + pair + limiters)
+    xq1 = block.column(col1, summit + 3.0, [XQ1])[0]
+    for devices in (bias_p, cascodes + pair, stage_p, limiters, chain_p, [xq1]):
+        block.implant(devices)
+
+    # WIRING
+    wire(block, bias_n + bias_p, left, middle, gates="left")
+    wire(block, load[1:5], middle, inner, gates=None)
+    wire(block, [xpd1], middle, inner)
+    wire(block, cascodes + pair, pair_side, inner, gates="left")
+    wire(block, stage_n + stage_p + limiters, inner, stage)
+    wire(block, chain_n + chain_p, stage, right)
+    block.stub("o1", stage_n[0].gate, inner["o1"])
+    block.stub("vbn", xq1.left, left["vbn"])
+    block.stub("vbp", xq1.gate, left["vbp"])
+    block.stub("VDD", mid, inner["VDD"])
+
+    # The load's dummies reach VSS on the pair's channel, which crosses them.
+    for mos in (load[0], load[-1]):
+        block.dummy(mos, pair_side["VSS"])
+
+    # gate lines over the load and the pair
+    for mos in load[1:5] + pair[1:5]:
+        block.via1(mos.nets[1], mos.gate.xc, mos.gate.yc)
+    block.link("dm", load[1].gate.yc - 0.35, load[1].gate.xc, inner["dm"])
+    lines = {"inp": pair[1].gate.xc, "inn": pair[2].gate.xc}
+
+    # static nets across the core: below the load, and above the pair
+    block.link("pd", load[0].body.y0 - 0.4, left["pd"], middle["pd"], right["pd"])
+    block.link("en", min(load[0].body.y0, chain_n[0].body.y0) - 0.9, stage["en"], right["en"])
+    for index, (net, *ends) in enumerate([("tail", middle, inner), ("hv", left, inner), ("vbl", middle, stage),
+                                           ("vbq", middle, stage), ("pdb", left, right)]):
+        block.link(net, summit + 0.4 + 0.5 * index, *(end[net] for end in ends))
+    block.link("y2", stage_p[0].gate.yc + 0.35, stage["y2"], right["y2"])
+
+    # TIES
+    # Well ties under the bias column, beside the pair and in the middle of the stage column keep
+    # every PMOS within LU.a.
+    ground = block.tie("ptap1", -0.5, bottom_tie, edge + 0.5, 0.78)
+    ntap = block.tie("ntap1", left["fm"] - 0.4, xq1.body.y1 + 0.5, edge - left["fm"] + 0.6, 1.0)
+    side = block.tie("ntap1", min(pair_side.values()) - 1.6, well + 0.6, 1.0, pair[-1].body.y1 - well - 0.6)
+    block.box(NWELL, Box(left["fm"] - 0.7, well, edge + 0.5, ntap.y1 + 0.3))
+    for channel_ in (left, middle, pair_side, stage, right):
+        for name, x in channel_.items():
+            for y in (ground.yc,) if name == "VSS" else (ntap.yc,) if name.startswith("VDD") else ():
+                block.via1(name.split(":")[0], x, y)
+    block.via1("VDD", inner["VDD"], ntap.yc)
+    block.via1("VDD", middle["VDD"], low.yc)
+    block.box(M1, Box(xq1.right.x0, xq1.right.y0, xq1.right.x1, ntap.y0 + 0.1))
+    block.box(M1, Box(side.x0, side.y1 - 0.1, side.x1, ntap.y0 + 0.1))
+
+    # PORTS
+    block.label(M1, Box(2.0, ground.y0, 4.0, ground.y1), "VSS")
+    block.label(M1, Box(col1, ntap.y0, col1 + 2.0, ntap.y1), "VDD")
+    for net, x in (("vbp", left["vbp"]), ("pd", left["pd"]), ("out", right["out"]), *lines.items()):
+        y = max(block.tracks[(net, snap(x))])
+        block.label(M2, Box(x - WIRE / 2, y - 0.3, x + WIRE / 2, y + 0.1), net)
+    return block
+
+
+CELLS = {"badro_bias": draw_bias, "badro_comp": draw_comp}
 
 
 def main():

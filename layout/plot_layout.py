@@ -4,6 +4,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1:3]
+width, height = map(int, sys.argv[3:5] or (700, 1100))
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("text-visible", "false")
@@ -12,4 +13,4 @@ view.load_layout(gds)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 700, 1100)
+view.save_image(png, width, height)
