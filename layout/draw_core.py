@@ -186,7 +186,7 @@ class Block:
     def mos(self, name, kind, w, l, x, y, left, gate, right, contact="center", ng=1):
         """A kit MOS at (x, y), channel along x, with a gate contact drawn above it."""
         if ng > 1:
-            return self.comb(name, kind, w, l, ng, x, y, left, gate, right)
+            return self.comb(name, kind, w, l, ng, x, y, left, gate, right, contact)
         cell = self.kit(kind, w=w, l=l)
         self.place(cell, x, y)
         strips = sorted((b.moved(x, y) for b in boxes(cell, M1)), key=lambda b: b.x0)
@@ -209,7 +209,7 @@ class Block:
         implant = union(implant).moved(x, y) if implant else None
         return Mos(name, (left, gate, right), (strips[0], pad, strips[-1]), body, implant)
 
-    def comb(self, name, kind, w, l, ng, x, y, source, gate, drain):
+    def comb(self, name, kind, w, l, ng, x, y, source, gate, drain, contact="center"):
         """A multi-finger kit MOS: sources joined below, drains and the gate bar above, each free to leave either way."""
         cell = self.kit(kind, ng, w=w, l=l)
         self.place(cell, x, y)
@@ -220,8 +220,9 @@ class Block:
 
         # gate bar over the finger ends, its contact raised above the drain bar
         self.box(POLY, Box(poly.x0, top + 0.1, poly.x1, top + 0.84))
-        self.cut(CONT, poly.xc, top + 0.69, size=CUT)
-        pad = self.box(M1, Box(poly.xc - 0.21, top + 0.58, poly.xc + 0.21, top + 0.8))
+        cx = {"left": poly.x0 + 0.21, "right": poly.x1 - 0.21}.get(contact, poly.xc)
+        self.cut(CONT, cx, top + 0.69, size=CUT)
+        pad = self.box(M1, Box(cx - 0.21, top + 0.58, cx + 0.21, top + 0.8))
 
         sources, drains = strips[0::2], strips[1::2]
         for strip in sources:
@@ -481,9 +482,10 @@ def draw_bias(library, kit):
 # its inverters' NMOS and PMOS facing each other across the well edge. vbp sits between two VDD
 # tracks, and the switching nets (o2, y1, y2, out) keep to the right with free tracks between them.
 COMP_LEFT = ["fm", "n3q", "n9q", "vbn", "VDD", "vbp", "VDD", "hv", "pdb", "pd"]
-COMP_MIDDLE = ["VSS", "vbl", "vbq", "tail", "pdm", "VDD", "pd", "ft"]
-COMP_PAIR = ["VSS", "VDD", "c1", None, "c2"]
-COMP_STAGE = ["n3t", "en", "af", "y2", "vbq", "vbl", None, "o2", None, "VSS", "s2", "a1", "a2", "VDD"]
+COMP_MIDDLE = ["VSS", "vbl", "vbq", None, "tail", None, "pdm", "VDD", "pd", "ft"]
+COMP_PAIR = ["VSS", "VDD", None, None, "c1", None, None, "c2"]
+# stage channel: each place holds nets that share no height
+COMP_STAGE = [["n3t", "vbq"], ["en"], ["af"], ["s2", "y2", "vbl"], ["o2"], ["VSS", "a2"], ["a1"], ["VDD"]]
 COMP_RIGHT = ["y1", None, "y2", None, "out", "s3", "en", "pd", "pdb", "VSS", "VDD"]
 
 # bias copies, foot, header, tail sources and the power-down inverter
@@ -499,7 +501,7 @@ BIAS_N = [("xfu", "nmos", 0.3, 0.13, "fm", "pdb", "VSS"),
 BIAS_P = [("xph", "pmos", 1, 1, "hv", "pd", "VDD"),
           ("xq4", "pmos", 0.3, 2, "hv", "vbl", "vbl"),
           ("xq10", "pmos", 0.15, 8, "hv", "vbq", "vbq"),
-          ("xpu", "pmos", 5.1, 1, "hv", "vbl", "tail", "center", 17),
+          ("xpu", "pmos", 5.1, 1, "hv", "vbl", "tail", "right", 17),
           ("xpt", "pmos", 0.4, 16, "hv", "vbp", "tail"),
           ("xpdp", "pmos", 0.15, 1, "pdb", "pd", "pdm"),
           ("xpdo", "pmos", 0.15, 1, "VDD", "pd", "pdm"),
@@ -522,8 +524,8 @@ INPUT_PAIR = [("dummy_p0", "pmos", 4, 2, "VDD", "VDD", "VDD"),
               ("xp1b", "pmos", 4, 2, "c1", "inp", "tail", "left"),
               ("dummy_p1", "pmos", 4, 2, "VDD", "VDD", "VDD")]
 # second stage and hold at the well; the sources on the local lines above a well tie, finger by finger
-STAGE_N = [("xn3", "nmos", 0.3, 0.8, "n3s", "o1", "o2"),
-           ("xn3s", "nmos", 0.3, 0.13, "n3s", "en", "n3t")]
+STAGE_N = [("xn3s", "nmos", 0.3, 0.13, "n3s", "en", "n3t"),
+           ("xn3", "nmos", 0.3, 0.8, "n3s", "o1", "o2", "left")]
 STAGE_P = [("xpf", "pmos", 0.15, 1, "o1", "y2", "af"),
            *((f"xp4{unit}", "pmos", 0.3, 2, "VDD", "vbq", "o2") for unit in "ab")]
 LIMITERS = [*((f"xpfl{unit}", "pmos", 0.3, 2, "hv", "vbl", "af") for unit in "abc"),
@@ -533,16 +535,16 @@ LIMITERS = [*((f"xpfl{unit}", "pmos", 0.3, 2, "hv", "vbl", "af") for unit in "ab
 # output chain: each inverter's NMOS and PMOS meet at the well edge, power-down devices beyond
 CHAIN_N = [("xn3t", "nmos", 0.3, 0.13, "n3t", "en", "VSS"),
            ("xpde", "nmos", 0.15, 0.13, "VSS", "pd", "en"),
-           ("xpd4", "nmos", 0.15, 0.13, "VSS", "pd", "y1"),
            ("xs3n", "nmos", 0.15, 0.13, "VSS", "y2", "out"),
            ("xs2o", "nmos", 0.15, 0.13, "VSS", "y1", "s3"),
            ("xs2m", "nmos", 0.15, 0.13, "s2", "y1", "s3"),
            ("xs2n", "nmos", 0.15, 0.13, "s2", "y1", "y2"),
+           ("xpd4", "nmos", 0.15, 0.13, "VSS", "pd", "y1"),
            ("xs1n", "nmos", 0.15, 0.13, "VSS", "o2", "y1")]
-CHAIN_P = [("xs1p", "pmos", 0.15, 0.5, "a1", "o2", "y1"),
+CHAIN_P = [("xs1p", "pmos", 0.15, 0.5, "a1", "o2", "y1", "left"),
+           ("xpd2", "pmos", 0.15, 1, "o2", "pdb", "VDD"),
            ("xs2p", "pmos", 0.15, 0.5, "a2", "y1", "y2"),
            ("xs3p", "pmos", 0.3, 1, "VDD", "y2", "out"),
-           ("xpd2", "pmos", 0.15, 1, "o2", "pdb", "VDD"),
            ("xpd3", "pmos", 0.15, 0.5, "VDD", "pdb", "y2")]
 XQ1 = ("xq1", "pmos", 0.15, 64, "vbn", "vbp", "VDD", "left")
 
@@ -580,12 +582,13 @@ def draw_comp(library, kit):
     middle = channel(col1 + kit.width(BIAS_N + BIAS_P) + 0.6, COMP_MIDDLE)
     col2 = max(middle.values()) + 0.6
     drain = col2 + kit.width(MIRROR_LOAD)  # right end of the core's drain strips
-    # dm and tail run over the drain strips. The inner channel has four places: o1 in the second,
-    # the others each shared by nets far apart in height.
-    places = [drain + 0.6 + PITCH * index for index in range(4)]
-    inner = {"dm": drain - 0.15, "tail": drain - 0.15, "o1": places[1], "hv": places[0], "n3s": places[3], "VDD": places[3]}
+    # dm stays on the load's gate line and tail runs over the drain strips. The inner channel has
+    # two places, each shared by nets far apart in height.
+    places = [drain + 0.4 + PITCH * index for index in range(2)]
+    inner = {"tail": drain - 0.15, "o1": places[0], "hv": places[0], "VDD": places[1]}
     col3 = places[-1] + 0.6
-    stage = channel(col3 + kit.width(STAGE_N + STAGE_P + LIMITERS) + 0.6, COMP_STAGE)
+    first = col3 + kit.width(STAGE_N + STAGE_P + LIMITERS) + 0.6
+    stage = {net: first + PITCH * index for index, nets in enumerate(COMP_STAGE) for net in nets}
     col4 = max(stage.values()) + 0.6
     right = channel(col4 + kit.width(CHAIN_N + CHAIN_P) + 0.6, COMP_RIGHT)
     edge = max(max(right.values()), col1 + kit.width([XQ1])) + 0.5
@@ -601,20 +604,20 @@ def draw_comp(library, kit):
     load = block.column(col2, top - core, MIRROR_LOAD)
     stage_n = block.column(col3, top - height(kit, STAGE_N), STAGE_N)
     chain_n = block.column(col4, top - height(kit, CHAIN_N), CHAIN_N)
-    well = top + 0.2
+    well = top
 
     # PMOS ROWS
     # The cascodes and the pair stand with their drains under the lines of dm and tail.
     low = block.tie("ntap1", left["fm"] - 0.4, well + 0.5, middle["VDD"] - left["fm"] + 0.8, 1.0)
     bias_p = block.column(col1, low.y1 + 0.6, BIAS_P)
-    cascodes = block.column(drain - kit.width(CASCODES), well + 0.4, CASCODES)
+    cascodes = block.column(drain - kit.width(CASCODES), well + 0.36, CASCODES)
     col2p = drain - kit.width(INPUT_PAIR)
     pair = block.column(col2p, cascodes[-1].body.y1 + 0.4, INPUT_PAIR)
     pair_side = channel(col2p - 0.6 - PITCH * (len(COMP_PAIR) - 1), COMP_PAIR)
-    stage_p = block.column(col3, well + 0.4, STAGE_P)
+    stage_p = block.column(col3, well + 0.36, STAGE_P)
     mid = block.tie("ntap1", col3, stage_p[-1].body.y1 + 0.5, kit.width(STAGE_P + LIMITERS), 1.0)
     limiters = block.column(col3, mid.y1 + 0.6, LIMITERS)
-    chain_p = block.column(col4, well + 0.4, CHAIN_P)
+    chain_p = block.column(col4, well + 0.36, CHAIN_P)
     summit = max(mos.body.y1 for mos in bias_p + pair + limiters)
     xq1 = block.column(col1, summit + 3.0, [XQ1])[0]
     for devices in (bias_p, cascodes + pair, stage_p, limiters, chain_p, [xq1]):
@@ -627,7 +630,12 @@ def draw_comp(library, kit):
     wire(block, cascodes + pair, pair_side, inner, gates="left")
     wire(block, stage_n + stage_p + limiters, inner, stage)
     wire(block, chain_n + chain_p, stage, right)
-    block.stub("o1", stage_n[0].gate, inner["o1"])
+    # n3s joins the second stage's source strips by a hook of Metal1 beside them, under o1's stub.
+    lower, upper = stage_n[0].left, stage_n[1].left
+    hook = col3 - 0.35
+    block.box(M1, Box(hook - STUB / 2, lower.yc - STUB / 2, lower.x1, lower.yc + STUB / 2))
+    block.box(M1, Box(hook - STUB / 2, lower.yc - STUB / 2, hook + STUB / 2, upper.yc + STUB / 2))
+    block.box(M1, Box(hook - STUB / 2, upper.yc - STUB / 2, upper.x1, upper.yc + STUB / 2))
     block.stub("vbn", xq1.left, left["vbn"])
     block.stub("vbp", xq1.gate, left["vbp"])
     block.stub("VDD", mid, inner["VDD"])
@@ -637,16 +645,25 @@ def draw_comp(library, kit):
         block.dummy(mos, pair_side["VSS"])
 
     # gate lines over the load and the pair
+    # The diode drains reach dm's gate line over their own gates, and xc1 by Metal3 below the pair,
+    # so that no part of dm runs beside o1.
     for mos in load[1:5] + pair[1:5]:
         block.via1(mos.nets[1], mos.gate.xc, mos.gate.yc)
-    block.link("dm", load[1].gate.yc - 0.35, load[1].gate.xc, inner["dm"])
+    line = load[1].gate.xc
+    for mos in (load[1], load[4]):
+        block.stub("dm", mos.right, line)
+    xc1 = cascodes[1]
+    block.stub("dm", xc1.right, xc1.right.xc)
+    block.link("dm", xc1.right.yc, line, xc1.right.xc)
     lines = {"inp": pair[1].gate.xc, "inn": pair[2].gate.xc}
 
     # static nets across the core: below the load, and above the pair
     block.link("pd", load[0].body.y0 - 0.4, left["pd"], middle["pd"], right["pd"])
     block.link("en", min(load[0].body.y0, chain_n[0].body.y0) - 0.9, stage["en"], right["en"])
-    for index, (net, *ends) in enumerate([("tail", middle, inner), ("hv", left, inner), ("vbl", middle, stage),
-                                           ("vbq", middle, stage), ("pdb", left, right)]):
+    # tail crosses over the pair's lower dummy, below the input lines.
+    block.link("tail", pair[0].right.yc, middle["tail"], inner["tail"])
+    for index, (net, *ends) in enumerate([("hv", left, inner), ("vbl", middle, stage), ("vbq", middle, stage),
+                                           ("pdb", left, right)]):
         block.link(net, summit + 0.4 + 0.5 * index, *(end[net] for end in ends))
     block.link("y2", stage_p[0].gate.yc + 0.35, stage["y2"], right["y2"])
 
@@ -663,6 +680,9 @@ def draw_comp(library, kit):
                 block.via1(name.split(":")[0], x, y)
     block.via1("VDD", inner["VDD"], ntap.yc)
     block.via1("VDD", middle["VDD"], low.yc)
+    # vbp's two VDD neighbours reach down as far as vbp does.
+    for x in (left["VDD"], left["VDD:shield6"]):
+        block.tracks[("VDD", snap(x))].append(min(block.tracks[("vbp", snap(left["vbp"]))]))
     block.box(M1, Box(xq1.right.x0, xq1.right.y0, xq1.right.x1, ntap.y0 + 0.1))
     block.box(M1, Box(side.x0, side.y1 - 0.1, side.x1, ntap.y0 + 0.1))
 
