@@ -26,7 +26,8 @@ run that covers it.
      - From code 32 the binary trim lengthens the period by at most 1.27, short of what the fast
        corner needs.
      - serious
-     - Nominal code 24 with T(24)/T(0) >= 1.25 and T(63)/T(24) >= 1.333.
+     - Nominal code 23 with T(23)/T(0) >= 1.25 and T(63)/T(23) >= 1.333 (1.253 and 1.350 at
+       tt with the core extracted; the code was 24 until the comparator was drawn).
      - trim_error at every corner; tune bench prints both reaches.
    * - R3
      - Four unswitched flip-flops can leak 10 to 40 nA at fast, 1.32 V, 85 C against a 20 nA

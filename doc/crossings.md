@@ -41,3 +41,35 @@ after enable (ss, cold, 1.32 V, where the PTAT copy that charges its timer is sm
 mirror's threshold stays between 0.20 and 0.52 V, inside the comparator's input range. The
 off plates of the trim array trail the ramp by about 1% at every crossing, so the steps of the
 trim move with the passives and not with the crossing.
+
+## Comparator and whole circuit
+
+`make crossings CROSSING_BENCHES="comp osc" CROSSING_OUT=build/crossings-core`, 2026-12-25, with
+the bias and comparators drawn and extracted and the others as schematics, at code 24 (the
+nominal code before it moved to 23). The comparator bench runs it at its corner's own bias,
+threshold and ramp slope; osc is the whole circuit at 1.08 V and at the corner's supply.
+
+| corner | comp delay (us) | comp current (nA) | f (kHz) | unit margin (mV) | cascode margin (mV) | vdd_sw droop (%) | vbp dip (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_lo | 0.393 | 91 | 26.80 | 57.7 | 613 | 4.2 | 0.23 |
+| ss_cold_hi | 0.366 | 103 | 26.84 | 64.1 | 837 | 4.4 | 0.30 |
+| ff_hot_lo | 0.266 | 149 | 39.82 | 190 | 35.4 | 7.0 | 0.46 |
+| ss_passive_best | 0.272 | 150 | 40.09 | 99.7 | 431 | 6.0 | 0.39 |
+| ff_passive_worst | **0.455** | 65 | 26.81 | 134 | 571 | 5.8 | 0.28 |
+| sf_cold_lo | 0.295 | 136 | 32.44 | 96.6 | 560 | 5.6 | 0.26 |
+| sf_hot_lo | 0.326 | 116 | 32.31 | 148 | 191 | 5.8 | 0.38 |
+| fs_cold_lo | **0.481** | 53 | 32.33 | 74.8 | 562 | 5.5 | 0.21 |
+| fs_hot_lo | 0.360 | 93 | 32.24 | 136 | 181 | 5.8 | 0.37 |
+
+The margins are the osc bench's at 1.08 V where the corner has 1.2 or 1.32 V. Every own row
+holds at every crossing except comp_delay, which two crossings miss:
+
+- ff_passive_worst: worst-case resistors at 27 C make the reference current, and with it the
+  whole tail, smallest (65 nA a comparator against 78 nA at tt).
+- fs_cold_lo: slow PMOS and fast NMOS when cold. The local line's gain comes from two NMOS of
+  unequal length, and fast NMOS give less of it, so the tail falls to 53 nA.
+
+Neither is mended. The delay stays within 0.48 us and the oscillator runs normally, and a
+longer delay adds at most 0.5% to the period, which the one-shot trim removes. The budget of
+0.4 us holds at the three corners of the specification. A tail that does not follow the
+reference would need a second reference; the case stays listed in signoff/pending.

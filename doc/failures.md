@@ -175,3 +175,12 @@ trip of the bias_ok timer (n1 falls while n2 cuts its keeper) or at the comparat
 stage. Any small change (1 fF on a node, another seed) moved the failure elsewhere. Fix:
 reltol 5e-5 for every run, which passed every stalled case at a quarter more CPU; rshunt
 1e14 Ohm passed two of the three cases and was not taken.
+
+## Comparator layout: 0.61 us of delay on the first extracted cut
+Cause: the delay rests on the first-stage output o1, which costs about 31 ns a femtofarad at tt
+(o2 6 to 10 ns), against 65 ns of margin on the schematic. The first cut put the cascodes on top
+of the 30 um pair column, so o1 ran beside dm for about 45 um (20 fF on o1, 9.8 fF of it to
+dm). Fix: the core column stands against the second stage with o1 on a track of its own, dm
+stays on the load's gate line, and the output chain has its own column across the well edge.
+o1 now carries 1.3 fF and o2 3.8 fF, and the delay is 0.396 us at tt (`signoff run
+signoff/comp.toml`, extracted, 2026-12-25), through 0.505, 0.488, 0.430 and 0.405 us on the way.
