@@ -184,3 +184,12 @@ dm). Fix: the core column stands against the second stage with o1 on a track of 
 stays on the load's gate line, and the output chain has its own column across the well edge.
 o1 now carries 1.3 fF and o2 3.8 fF, and the delay is 0.396 us at tt (`signoff run
 signoff/comp.toml`, extracted, 2026-12-25), through 0.505, 0.488, 0.430 and 0.405 us on the way.
+
+## Comparator offset 1.506 mV sigma on the drawn cell (first attempt, not yet fixed)
+Cause: the schematic gave 1.399 mV over 30 fixed-seed samples, and the drawn cell, whose pair
+is four single fingers (ABBA) where the schematic has two devices of two fingers, takes other
+mismatch draws and gives 1.506 mV (`.ci/run`, 2026-12-25). With 30 samples the sigma itself
+is uncertain by about 13%, so the design sits on the 1.5 mV budget. The load (1.0 mV of it) can
+only grow with its gate on the dm node, which slows the delay (L 25 um gave 0.48 us), and the
+pair (0.95 mV) only with its gate on the ramp. The next attempt needs more tail current to
+carry a larger load, against the 0.93 uA that the macro draws at fast.
