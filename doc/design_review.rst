@@ -111,8 +111,10 @@ crossing corners, under fixed-seed mismatch and at inner nodes (D1 to D10).
      - The untrimmed frequency has about 3% sigma of mismatch, mostly the Ith/Iramp mirror; a
        draw 2 sigma slow at the slow corner needs more reach than the trim has.
      - serious
-     - Mirror units 2.2/24 um at the same IC (0.66% sigma of Rth Ith/Iramp); comparator pair
-       and load sized for 1.40 mV offset sigma within the ramp's capacitance and the delay.
+     - Mirror units 2.2/24 um at the same IC (0.56% sigma of Rth Ith/Iramp); comparator pair
+       and load sized within the ramp's capacitance and the delay: 1.40 mV offset sigma on the
+       schematic, 1.51 mV on the drawn cell, so comp_offset is pending. The trim at slow under
+       10 samples stays within 1%.
      - own rows threshold_ratio and comp_offset (30 samples, tt); make trim-mismatch (slow,
        10 samples, outside CI).
    * - D3
@@ -120,7 +122,8 @@ crossing corners, under fixed-seed mismatch and at inner nodes (D1 to D10).
        delay was 0.42 to 0.59 us against 0.4 us.
      - serious
      - The bench takes its bias, threshold and ramp from the blocks at the corner; the tail is
-       a small PTAT copy plus a nearly flat copy from a local line.
+       a small PTAT copy plus a nearly flat copy from a local line. 0.396 us at tt on the drawn
+       cell; two crossings miss (doc/crossings.md, signoff/pending).
      - comp_delay at every corner, on the schematic (badro.toml) and on the drawn comparator
        (comp.toml).
    * - D4

@@ -1,8 +1,10 @@
 # BADRO
 
 BADRO is a 32.768 kHz relaxation-oscillator hard macro on IHP SG13G2 for a microcontroller's
-wake-up timer. It runs from 1.08 to 1.32 V over -20 to 85 C on about a third of a microamp,
-with a power-down pin, a 6-bit capacitor trim and a clock-valid flag eight cycles after enable.
+wake-up timer. It runs from 1.08 to 1.32 V over -20 to 85 C on 0.39 uA at typical (0.31 to
+0.93 uA over the corners), with a power-down pin, a 6-bit capacitor trim and a clock-valid flag
+eight cycles after enable. The bias and the two comparators are drawn; the other blocks are
+schematics.
 
 ```
  pd ──┬──────────────┬───────────────┬──────────────────┬─────────────────────┐
@@ -32,7 +34,7 @@ The macro is the subcircuit badro in spice/badro.spice.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | pd | in | 1: power-down, every current off, both caps discharged, clk and clk_ok low, counter in reset |
-| trim0 to trim5 | in | static trim code k, binary, 0 gives the shortest period; the nominal code 24 gives 32.94 kHz at typical |
+| trim0 to trim5 | in | trim code k, binary, 0 gives the shortest period; the nominal code 23 gives 32.69 kHz at typical. Static: set while pd is high, not changed while running |
 | clk | out | 32.768 kHz after trim, 45 to 55% duty, drives 50 fF |
 | clk_ok | out | 1 from the eighth rising clk edge after enable; drives 50 fF |
 
@@ -46,51 +48,112 @@ after that release.
 
 ## Results
 
-Every figure below is from ngspice on the schematic (no block is drawn yet), from one run of
-`.ci/run` (`signoff run signoff/badro.toml`, whole) on 2026-12-25, at the corner named. The full
-table, with every corner, is build/signoff/badro/spec/table.md after a run. The waveform plot,
-doc/waveform.png, is from `make typical` (tt, schematic, same day).
+Every figure below is from ngspice at the corner named, from one run of `.ci/run` on a clean
+clone on 2026-12-25 (`signoff run` on signoff/badro.toml, signoff/bias.toml and
+signoff/comp.toml, whole), unless the row names another run. In every whole-circuit bench the
+bias and both comparators are the drawn cells, extracted with their wiring capacitance; the
+mirror, ramps, latch and counter are schematics, and the nets between blocks carry estimated
+wire loads (spice/badro.spice). "Extracted core" below means that netlist; "schematic" means a
+block bench on schematics only. signoff's own table calls every whole-circuit figure "on the
+schematic" because not every cell is drawn yet. The full table is
+build/signoff/badro/spec/table.md after a run; doc/crossings.md gives the blocks at the
+crossing corners.
 
-![ramps, threshold and clk at typical](doc/waveform.png)
-
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| freq_typ: frequency at code 24 | 31.785 to 33.751 kHz | 32.94 kHz | tt | met |
-| freq_reach: frequency at code 24 | 26.214 to 43.691 kHz | 27.04 to 40.46 kHz | slow, fast | met |
-| trim_error: after the one-shot trim at 27 C, 1.2 V | at most 1% | 0.36% (codes 25, 5, 52) | tt | met |
-| trim_span: T(63)/T(0) | at least 1.6667 | 1.707 | fast | met |
-| trim_step: largest step between adjacent codes | at most 1.2% | 1.323% (1.116% at tt, 1.113% at slow) | fast | missed, pending |
-| drift: trimmed code over -20 to 85 C and 1.08 to 1.32 V | at most 4% | 0.92% | fast, 85 C, 1.08 V | met |
-| idd_active | at most 0.8 uA | 0.342 uA | tt | met |
-| idd_active_stretch | at most 0.4 uA | 0.342 uA | tt | met |
-| idd_pd, counter included | at most 20 nA | 8.0 nA | fast | met |
-| wake_time: enable to clk_ok | at most 400 us | 315 us (195 us at fast) | slow | met |
-| wake_first: first period after clk_ok | at most 2% | 0.003% | tt | met |
-| wake_count: rising edges up to clk_ok | exactly 8 | 8 | every corner | met |
-| duty | 45 to 55% | 49.996 to 49.998% | every corner | met |
-| duty_mismatch, 30 fixed-seed samples | 45 to 55% | 49.47 to 50.54% | tt | met |
-| startup: reference to 5% of its current | at most 100 us | 7.1 us | slow | met |
-| wake_ramp_count (own row): 1 ms supply ramp, pd low | exactly 8 | 8 | every corner | met |
-| wake_pulse_count (own row): pd pulsed while clk is high | exactly 8 | 8 | every corner | met |
-| comp_delay (own row) | at most 0.4 us | 0.382 us | tt | met |
-| model_match, jitter, logic_bench, flow rows | | not built | | pending |
-
-Other figures of the same run: the unit mirror devices keep 0.134 V (slow) to 0.35 V (fast) of
-drain-source voltage against a Vdsat of 0.13 to 0.17 V; the threshold is 0.179 V at slow and
-0.54 V at fast; T(24)/T(0) is 1.27 and T(63)/T(24) 1.34 at every corner.
+| row | limit | worst figure | where | from | status |
+|---|---|---|---|---|---|
+| freq_typ: frequency at code 23 | 31.785 to 33.751 kHz | 32.69 kHz | tt | extracted core | met |
+| freq_reach: frequency at code 23 | 26.214 to 43.691 kHz | 27.04 to 40.22 kHz | slow, fast | extracted core | met |
+| trim_error: after the one-shot trim at 27 C, 1.2 V | at most 1% | 0.25% (codes 23, 3, 50 at tt, slow, fast) | tt | extracted core | met |
+| trim_span: T(63)/T(0) | at least 1.6667 | 1.6907 | fast | extracted core | met |
+| trim_step: largest step between adjacent codes | at most 1.2% | 1.088% | slow | extracted core | met |
+| drift: trimmed code over -20 to 85 C and 1.08 to 1.32 V | at most 4% | 0.61% | fast, 85 C, 1.08 V | extracted core | met |
+| idd_active | at most 0.8 uA | 0.385 uA | tt | extracted core | met |
+| idd_active_stretch | at most 0.4 uA | 0.385 uA | tt | extracted core | met |
+| idd_pd, counter included | at most 20 nA | 6.7 nA | fast | extracted core | met |
+| wake_time: enable to clk_ok | at most 400 us | 315 us (196 us at fast) | slow | extracted core | met |
+| wake_first: first period after clk_ok | at most 2% | 0.0005% | fast | extracted core | met |
+| wake_count: rising edges up to clk_ok | exactly 8 | 8 | every corner | extracted core | met |
+| duty | 45 to 55% | 49.986 to 50.000% | every corner | extracted core | met |
+| duty_mismatch, 30 fixed-seed samples | 45 to 55% | 49.67 to 50.30% | tt | extracted core | met |
+| startup: reference to 5% of its current | at most 100 us | 7.6 us | slow | extracted bias | met |
+| wake_ramp_count (own row): 1 ms supply ramp, pd low | exactly 8 | 8 | every corner | extracted core | met |
+| wake_pulse_count (own row): pd pulsed while clk is high | exactly 8 | 8 | every corner | extracted core | met |
+| comp_delay (own row), at the corner's bias, threshold and slope | at most 0.4 us | 0.396 us (0.335 us on the schematic) | tt | extracted comparator | met |
+| threshold_ratio (own row): Rth Ith/Iramp, 30 samples | sigma/mean at most 1% | 0.56% | tt | extracted bias, schematic mirror | met |
+| comp_offset (own row), 30 samples | sigma at most 1.5 mV | 1.506 mV (1.399 mV on the schematic) | tt | extracted comparator | missed, pending |
+| mirror_unit_margin (own row): Vsd above Vdsat | at least 50 mV | 57.7 mV | slow | extracted core | met |
+| mirror_cascode_margin (own row) | at least 0 | 35.3 mV | fast, 1.08 V | extracted core | met |
+| vdd_sw_droop (own row): dip through a clk edge | at most 10% of VDD | 7.6% | fast | extracted core | met |
+| vbp_dip (own row): vbp at a comparator trip | at most 5 mV | 0.56 mV | fast | extracted core | met |
+| idd_range (own row): active current | at most 1 uA | 0.928 uA | fast | extracted core | met |
+| model_match, jitter, logic_bench, flow rows | | not built | | | pending |
 
 What is not met or not built yet is in signoff/pending, which CI prints.
 
+### Supply current over the range
+
+`signoff sim signoff/badro.toml current --corner tt,slow,fast --at temp=-20,27,85 --at
+vdd=1.08,1.32` (extracted core, 2026-12-25), one period at the nominal code, in uA. The corner's
+own row (idd_range, at most 1 uA) is judged at its own temperature and supply.
+
+| corner | -20 C, 1.08 V | -20 C, 1.32 V | 27 C, 1.08 V | 27 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
+|---|---|---|---|---|---|---|
+| tt | 0.320 | 0.351 | 0.369 | 0.401 | 0.516 | 0.556 |
+| slow (ss, wcs) | 0.312 | 0.345 | 0.330 | 0.360 | 0.406 | 0.438 |
+| fast (ff, bcs) | 0.415 | 0.457 | 0.508 | 0.555 | 0.851 | 0.928 |
+
+The comparators' tails and the PTAT reference make up most of the rise when hot; at fast,
+85 C the comparators draw 0.32 uA of the 0.93 uA.
+
+### Mismatch
+
+- Threshold over ramp current (benches/mirror.sp, bias and mirror alone, 30 fixed-seed samples,
+  tt): 0.56% sigma over mean, against 1%.
+- Comparator input offset (benches/comp_offset.sp, bias, mirror and one comparator, 30
+  samples, tt): 1.506 mV sigma on the drawn comparator, against 1.5 mV, so the row is pending
+  (doc/failures.md). The schematic gave 1.399 mV with other draws.
+- One-shot trim at the slow corner (ss, worst-case passives, trimmed at 27 C and 1.2 V) under
+  10 fixed-seed samples, `make trim-mismatch` (bias and comparators extracted, 2026-12-25): every sample trimmed within
+  1%. The worst error is 0.529% (sample 1, code 4); the codes chosen are 1 to 4 (nominal
+  run 3), and the untrimmed frequency spans 26.51 to 27.22 kHz. Sample 5 needs code 1, so at
+  slow a draw little beyond these uses the last of the trim's reach.
+
+### Drawn cells
+
+| cell | size | wiring | DRC | LVS | its own row, extracted | plot |
+|---|---|---|---|---|---|---|
+| badro_bias | 37.2 x 61.2 um | 229 fF | 0 errors | match | startup 7.6 us at slow | doc/layout_bias.png |
+| badro_comp | 71.5 x 49.3 um | 255 fF | 0 errors | match | comp_delay 0.396 us at tt | doc/layout_comp.png |
+
+Both are drawn by layout/draw_core.py from the kit's PCells with hand-placed rows and straight
+wires (`make layout`, GDS under build/). The reference's 1:8 pair is a common centroid with
+dummies and its rhigh string has dummies; the comparator's pair and load are ABBA between
+dummies, and vbp runs between two VDD tracks through the comparator. The comparator's delay
+has little margin on the drawn cell (0.396 us against 0.4 us at tt): its first-stage output
+costs about 31 ns a femtofarad, so any change near o1 must be extracted again. The comparator
+cell still has a large empty well area above its bias column, which a compaction would remove.
+
+![badro_bias](doc/layout_bias.png) ![badro_comp](doc/layout_comp.png)
+
 ## Departures from the plan
 
-- The comparator tail is 60 nA, not 40, for a 0.38 us delay. Its second stage conducts only
-  after a trip, so the quiet current of a comparator stays at 59 nA.
+- The comparator's tail is a small PTAT copy of vbp plus a larger copy from a local line of its
+  own (69 nA at tt, 76 nA at slow, 128 nA at fast), not 40 nA from vbp: the plan's tail gave
+  0.42 to 0.59 us of delay at its corner's own bias. The output chain and the second-stage load
+  run from local lines too, so a trip no longer kicks vbp. A comparator draws 78 nA at tt and
+  162 nA at fast, against 60 nA in the plan.
+- The mirror's units are 2.2/24 um, with weak-inversion cascodes whose bulk is on their source,
+  for matching and for headroom when cold.
+- The trim switches are thick-oxide sg13_hv_nmos, one a bit and as wide as the bit, so that
+  every bit leaks the same share of its capacitance at fast, 85 C.
 - The ramp current is steered by stacked NMOS switches, not a PMOS: a PMOS switch would need
   its |Vgs| above the ramp and would take the mirror out of saturation at fast, 85 C.
 - The mirror has a port hold (driven by rst) that sinks the ramp current while both caps are
   held discharged; the latch has ports rst, ctl_clk, ok_raw and clk_ok for the counter and
   the always-on output drivers.
 - Rth is 97% rppd and 3% rhigh (+95 ppm/K in all).
+- Every run uses reltol 5e-5, not 1e-4: 1e-4 stopped with 'timestep too small' at regenerative
+  edges in about one mismatch run in ten (doc/failures.md).
 
 ## Use
 
@@ -102,8 +165,15 @@ signoff/pending.
 - `make typical` runs the main job: the whole circuit at typical, printing its frequency and
   supply current, and writing the waveform plot doc/waveform.png.
 - `make check` runs the tests: it builds the counter netlist and the ramp netlist from source,
-  runs the Python tests, then `signoff run signoff/badro.toml` whole, and prints
-  signoff/pending. This is what `.ci/run` calls.
+  draws the bias and the comparator (`make layout`), runs the Python tests, then `signoff run`
+  whole on signoff/badro.toml (the macro), signoff/bias.toml and signoff/comp.toml (the drawn
+  cells: DRC, LVS and their own row extracted), and prints signoff/pending. This is what
+  `.ci/run` calls; it makes its Python environments under build/.
+- `make layout` writes the GDS of the drawn cells under build/layout/, and `make layout-plot`
+  remakes doc/layout_bias.png and doc/layout_comp.png.
+- `make crossings` runs each block's shortest bench at the crossing corners of
+  benches/crossings.toml (doc/crossings.md), and `make trim-mismatch` the one-shot trim at slow
+  under 10 fixed-seed samples. Neither is part of CI.
 - `make tables` remakes the sizing tables in tables/ and doc/gmid_ic.png.
 
 ## Layout of the project
@@ -116,24 +186,27 @@ signoff/pending.
 | tables/ | gm/ID, EKV specific current and comparator delay from ngspice sweeps, with their scripts |
 | model/ | the trim computation and its design constants |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
-| doc/ | design review, design failures, sizing, plots |
+| layout/ | draw_core.py, which draws badro_bias and badro_comp from the kit's PCells, and its plot script |
+| doc/ | design review, design failures, sizing, crossing corners, plots |
 | tests/ | pytest tests, planted faults |
 
 ## Bench run times
 
-CPU time of one run of each bench in the same `.ci/run` (8 cores, 2026-12-25). A whole-circuit
-transient costs about 0.45 s of CPU per simulated microsecond with the tolerances that the
-configuration sets (doc/failures.md says why).
+Time of one run of each bench in the `.ci/run` of 2026-12-25 on 8 cores, from its run folder
+(one ngspice thread a run, so close to its CPU time). A whole-circuit transient costs about
+0.5 s per simulated microsecond with the tolerances that the configuration sets.
 
-| bench | simulated | CPU time a run | runs in CI |
+| bench | simulated | time a run | runs in CI |
 |---|---|---|---|
-| osc, current, duty, pd | 170 to 260 us | 1.2 to 2.9 min | 3, 1, 33, 1 |
-| trim (two simulations) | 2 x 170 us | 2.3 to 2.8 min | 3 |
-| drift (three simulations) | 3 x 170 us | 3.8 to 6.4 min | 18 |
-| tune | 1.13 ms | about 11 min | 3 |
-| wake | 540 us | about 4 to 5 min | 3 |
-| wake_pulse (two simulations) | 200 us + 680 us | about 10 min | 3 |
-| wake_ramp | 1.45 ms | about 12 to 16 min | 3 |
-| startup (bias alone), comp (comparator alone) | 1.2 ms, 140 us | seconds | 3 each |
+| osc, current, duty, pd | 110 to 170 us | 0.7 to 1.9 min | 4, 3, 33, 1 |
+| trim (two simulations) | 2 x 110 us | 1.7 to 2.4 min | 3 |
+| drift (three simulations) | 3 x 110 us | 2.3 to 3.0 min | 18 |
+| tune | about 1.1 ms | 8.4 to 11.1 min | 3 |
+| wake | 540 us | 3.4 to 4.9 min | 3 |
+| wake_pulse (two simulations) | 90 us + 560 us | 5.0 to 6.9 min | 3 |
+| wake_ramp | 1.25 ms | 3.7 to 7.4 min | 3 |
+| comp, comp_offset, mirror, startup | 45 us to 1.2 ms | 0.1 to 0.7 min | 3, 30, 30, 3 |
 
-The whole `.ci/run` took 39 minutes of wall time and 4.5 hours of CPU.
+The whole `.ci/run` on a clean clone with an empty HOME took 29 min 41 s of wall time and
+3.4 hours of CPU on 8 cores (2026-12-25). drift and the 33 duty runs take the most CPU, and the
+tune runs the longest single simulations.

@@ -38,8 +38,7 @@ weak-inversion formula 12% low; the table's IS lands within 0.2%.
 
 - Mirror: the unit PMOS W/L = 2.2/24 um carries 52 nA at the same IC of about 3 as the first
   cut's 0.6/8 um, with 11 times the area for matching: the threshold over the ramp current has
-  0.66% sigma over 30 fixed-seed samples (`signoff sim signoff/badro.toml mirror --corner tt
-  --samples 30`, 2026-12-25). The cascodes (9.6/1 um) run in weak inversion with their bulk on
+  0.56% sigma over 30 fixed-seed samples (the threshold_ratio row in `.ci/run`, 2026-12-25). The cascodes (9.6/1 um) run in weak inversion with their bulk on
   their source, and their bias diode at 250 times their current density, so the units keep
   Vdsat + 50 mV at slow while the cascodes keep theirs at fast, 85 C, 1.08 V.
 - Comparator: the table of delay against tail current gives 0.41 us at 40 nA and 0.29 us at
@@ -47,7 +46,8 @@ weak-inversion formula 12% low; the table's IS lands within 0.2%.
   local line whose gain comes from the reverse short-channel effect below, which keeps it
   between 69 and 128 nA over the corners. The pair (8/2 um, IC 0.04) is limited by its gate
   on the ramp, and the load (0.6/17 um, IC 1.7) by the delay that its gate area adds; the offset
-  is 1.40 mV sigma over 30 samples (`signoff sim signoff/badro.toml comp_offset --corner tt`,
-  schematic comparator, 2026-12-25).
+  is 1.40 mV sigma over 30 samples on the schematic comparator (`signoff sim signoff/badro.toml
+  comp_offset --corner tt` before the cell was drawn, 2026-12-25) and 1.51 mV on the drawn cell
+  (`.ci/run`, same day).
 - Leakage: the tables show a reverse short-channel effect in sg13_lv (IC = 1 at a lower |Vgs| for
   longer L), so the devices that must be off in power-down are of minimum length.
