@@ -24,7 +24,7 @@ def main(data_file, picture):
     bottom.plot(time[window], data["v(clk)"][window], color="black")
     bottom.set_ylabel("clk (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title("BADRO at tt, 1.2 V, 27 C, code 24 (ngspice, schematic)")
+    top.set_title("BADRO at tt, 1.2 V, 27 C, code 23 (ngspice, bias and comparators extracted)")
     figure.tight_layout()
     figure.savefig(picture)
 

@@ -59,6 +59,11 @@ schematic" because not every cell is drawn yet. The full table is
 build/signoff/badro/spec/table.md after a run; doc/crossings.md gives the blocks at the
 crossing corners.
 
+![ramps, threshold and clk at typical](doc/waveform.png)
+
+The waveform plot is from `make typical` (tt, code 23, bias and comparators extracted,
+2026-12-25), which also gives 32.687 kHz and 0.385 uA.
+
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
 | freq_typ: frequency at code 23 | 31.785 to 33.751 kHz | 32.69 kHz | tt | extracted core | met |
