@@ -76,10 +76,6 @@ clean:
 	rm -rf build
 
 # What CI runs: build from source, the tests, the whole sign-off, and the open items.
-check: netlists layout
-	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/bias.toml
-	$(SIGNOFF) run signoff/comp.toml
+check: test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -46,16 +46,17 @@ run that covers it.
    * - R5
      - Benches at the default maximum step cost 60 to 120 minutes of CI.
      - serious
-     - Every transient sets its stop time and a 100 ns maximum step; periods are measured from
-       the second edge; bench run times are listed in the README.
+     - Every transient sets its stop time and a 100 ns maximum step; each stop time is no longer
+       than its bench needs, the first period after release having been checked to be a settled
+       one (D8); bench run times are listed in the README.
      - CI's own run time.
    * - R6
      - A 20 nA comparator output edge draws crowbar current in the latch input.
      - minor
-     - The comparator's output chain is two inverters whose PMOS sides sit behind 100 nA and
-       400 nA copies from vbp, with a held first stage once the chain has switched; 1.5 nA of
-       edge current at tt (benches/comp.sp, schematic, 2026-12-25).
-     - idd_active and its stretch row, from transients.
+     - The comparator's output chain is starved inverters whose PMOS sides sit behind limiters
+       on a local bias line (D6), with a held first stage once the chain has switched; 1.8 nA of
+       edge current at tt (benches/comp.sp, schematic comparator, 2026-12-25).
+     - idd_active, its stretch row and idd_range, from transients.
    * - R7
      - No rppd:rhigh ratio gives zero temperature coefficient, because the comparator delay falls
        as the PTAT bias rises.
@@ -87,7 +88,10 @@ run that covers it.
      - wake_ramp_count checks the edge count on a 1 ms ramp; frequency on a ramp is not judged.
 
 The first whole circuit was reviewed the same way, on its schematic at the three corners, at
-crossing corners, under fixed-seed mismatch and at inner nodes (D1 to D10).
+crossing corners, under fixed-seed mismatch and at inner nodes (D1 to D10). Figures in the fix
+column are from the `.ci/run` of 2026-12-25, with the bias and comparators extracted, unless
+they say otherwise; every row in the last column runs in that CI except make trim-mismatch and
+make crossings.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +108,8 @@ crossing corners, under fixed-seed mismatch and at inner nodes (D1 to D10).
        1.23 to 1.34% against 1.2%.
      - serious
      - Third attempt: one thick-oxide sg13_hv_nmos switch a bit, 2^i x 0.3 um wide, so leakage
-       and RC per unit of capacitance are equal in every bit. Largest step 1.108 / 1.103 /
-       1.107% at tt / slow / fast.
+       and RC per unit of capacitance are equal in every bit. Largest step 1.086 / 1.088 /
+       1.084% at tt / slow / fast.
      - trim_step at every corner (tune bench).
    * - D2
      - The untrimmed frequency has about 3% sigma of mismatch, mostly the Ith/Iramp mirror; a
@@ -114,7 +118,7 @@ crossing corners, under fixed-seed mismatch and at inner nodes (D1 to D10).
      - Mirror units 2.2/24 um at the same IC (0.56% sigma of Rth Ith/Iramp); comparator pair
        and load sized within the ramp's capacitance and the delay: 1.40 mV offset sigma on the
        schematic, 1.51 mV on the drawn cell, so comp_offset is pending. The trim at slow under
-       10 samples stays within 1%.
+       10 samples stays within 0.53%.
      - own rows threshold_ratio and comp_offset (30 samples, tt); make trim-mismatch (slow,
        10 samples, outside CI).
    * - D3
@@ -129,30 +133,34 @@ crossing corners, under fixed-seed mismatch and at inner nodes (D1 to D10).
    * - D4
      - vdd_sw fell 16 to 22% at every clk edge, also after clk_ok.
      - serious
-     - 1.6 pF of cap_cmim on vdd_sw and a counter clock that stops once clk_ok is set.
+     - 1.6 pF of cap_cmim on vdd_sw and a counter clock that stops once clk_ok is set; 7.6% at
+       worst (fast).
      - own row vdd_sw_droop at every corner (osc bench).
    * - D5
      - The unit mirror devices kept 0.134 V of drain-source voltage at slow against a Vdsat
        of 0.13 to 0.17 V.
      - serious
      - Weak-inversion cascodes with their bulk on their source, a dense cascode-bias diode and
-       vcas decoupled to VDD.
+       vcas decoupled to VDD; 57.7 mV above Vdsat at slow, cascodes 35.3 mV at fast, 1.08 V.
      - own rows mirror_unit_margin (every corner) and mirror_cascode_margin (fast, 1.08 V).
    * - D6
      - Each trip pulled vbp down 12 to 23 mV through the output chain's limiters.
      - moderate
-     - The output chain and the second-stage load run from local bias lines of the comparator.
+     - The output chain and the second-stage load run from local bias lines of the comparator;
+       0.56 mV at worst (fast).
      - own row vbp_dip at every corner (osc bench).
    * - D7
      - The active current reached 0.87 uA at fast and only tt was judged.
      - moderate
-     - An own row at every corner; the README gives the current over the range.
+     - An own row at every corner (0.928 uA at fast); the README gives the current over the
+       range.
      - own row idd_range (current bench at every corner).
    * - D8
      - CI took 39 minutes on 8 cores against an aim of 30.
      - moderate
      - chgtol 1e-15 with trtol 1; stop times cut to what each bench needs, the first period
-       after release checked to be a settled one.
+       after release checked to be a settled one. reltol 5e-5 against stalls under mismatch
+       costs a quarter more CPU; the whole run took 29 min 41 s.
      - CI's own time, in the README.
    * - D9
      - .ci/run installed with pip into the system Python, which Debian refuses.

@@ -1,6 +1,7 @@
 .subckt badro_comp VDD VSS pd vbp inp inn out
-* Figures beside the devices are from benches/comp.sp at tt / slow / fast (IC from the table's
-* specific current, IS = 596 nA a square for nmos and 210 nA for pmos at tt).
+* Figures beside the devices are device currents printed at a quiet moment of benches/comp.sp
+* at tt / slow / fast (schematic, 2026-12-25); IC from the table's specific current, IS = 596 nA
+* a square for nmos and 210 nA for pmos at tt.
 
 * LOCAL BIAS
 * The tail and the output chain run from lines of their own (D3, D6). A trip moves only vbl and

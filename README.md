@@ -108,7 +108,8 @@ own row (idd_range, at most 1 uA) is judged at its own temperature and supply.
 | fast (ff, bcs) | 0.415 | 0.457 | 0.508 | 0.555 | 0.851 | 0.928 |
 
 The comparators' tails and the PTAT reference make up most of the rise when hot; at fast,
-85 C the comparators draw 0.32 uA of the 0.93 uA.
+85 C the two comparators draw 0.32 uA of the 0.93 uA (2 x 162 nA from benches/comp.sp in the
+same `.ci/run`, extracted).
 
 ### Mismatch
 
@@ -143,10 +144,11 @@ cell still has a large empty well area above its bias column, which a compaction
 ## Departures from the plan
 
 - The comparator's tail is a small PTAT copy of vbp plus a larger copy from a local line of its
-  own (69 nA at tt, 76 nA at slow, 128 nA at fast), not 40 nA from vbp: the plan's tail gave
-  0.42 to 0.59 us of delay at its corner's own bias. The output chain and the second-stage load
-  run from local lines too, so a trip no longer kicks vbp. A comparator draws 78 nA at tt and
-  162 nA at fast, against 60 nA in the plan.
+  own, not 40 nA from vbp: the plan's tail gave 0.42 to 0.59 us of delay at its corner's own
+  bias. The output chain and the second-stage load run from local lines too, so a trip no
+  longer kicks vbp. A comparator draws 78 nA at tt, 91 nA at slow and 162 nA at fast, most of it
+  in the tail, against 60 nA in the plan (benches/comp.sp in `signoff run signoff/comp.toml`,
+  extracted, 2026-12-25).
 - The mirror's units are 2.2/24 um, with weak-inversion cascodes whose bulk is on their source,
   for matching and for headroom when cold.
 - The trim switches are thick-oxide sg13_hv_nmos, one a bit and as wide as the bit, so that
@@ -170,7 +172,7 @@ signoff/pending.
 - `make typical` runs the main job: the whole circuit at typical, printing its frequency and
   supply current, and writing the waveform plot doc/waveform.png.
 - `make check` runs the tests: it builds the counter netlist and the ramp netlist from source,
-  draws the bias and the comparator (`make layout`), runs the Python tests, then `signoff run`
+  runs the Python tests, draws the bias and the comparator (`make layout`), then `signoff run`
   whole on signoff/badro.toml (the macro), signoff/bias.toml and signoff/comp.toml (the drawn
   cells: DRC, LVS and their own row extracted), and prints signoff/pending. This is what
   `.ci/run` calls; it makes its Python environments under build/.

@@ -156,7 +156,8 @@ Cause: the tail was a copy of vbp, whose PTAT current falls to 28 to 37 nA when 
 old bench fed a fixed 50 nA. Fix: benches/comp.sp takes the bias, the threshold and the ramp
 from badro_bias, badro_mirror and badro_ramp at the corner. The tail is now two sources, a small
 copy of vbp and a larger one on a local line vbl, which an NMOS pair of unequal length makes
-nearly flat over the corners (76 nA at slow, 69 at tt, 128 at fast). The output chain and the
+nearly flat over the corners (76 nA at slow, 69 at tt, 128 at fast, device currents printed
+from benches/comp.sp on the schematic). The output chain and the
 second-stage load sit on local lines too, so a trip no longer kicks vbp (0.13 to 0.35 mV,
 against 12 to 23 mV). Delay 0.335 / 0.310 / 0.229 us at tt / slow / fast (`signoff sim
 signoff/badro.toml comp --corner tt,slow,fast`, schematic comparator, 2026-12-25).
@@ -193,3 +194,11 @@ is uncertain by about 13%, so the design sits on the 1.5 mV budget. The load (1.
 only grow with its gate on the dm node, which slows the delay (L 25 um gave 0.48 us), and the
 pair (0.95 mV) only with its gate on the ramp. The next attempt needs more tail current to
 carry a larger load, against the 0.93 uA that the macro draws at fast.
+
+## Comparator delay 0.455 and 0.481 us at two crossing corners (not fixed)
+Cause: the tail follows the reference current, which worst-case resistors at 27 C
+(ff_passive_worst, 65 nA a comparator) and slow PMOS with fast NMOS when cold (fs_cold_lo,
+53 nA, where the local line's gain from two NMOS of unequal length is smallest) make smallest.
+Figures from `make crossings` with the comparator extracted, 2026-12-25. Not mended: the
+oscillator runs normally there and the trim removes the longer period; a tail independent of
+the reference would need a second reference. Listed in signoff/pending.

@@ -44,7 +44,8 @@ weak-inversion formula 12% low; the table's IS lands within 0.2%.
 - Comparator: the table of delay against tail current gives 0.41 us at 40 nA and 0.29 us at
   80 nA, so the tail is about 70 nA at tt. It is a PTAT copy of vbp plus a larger copy from a
   local line whose gain comes from the reverse short-channel effect below, which keeps it
-  between 69 and 128 nA over the corners. The pair (8/2 um, IC 0.04) is limited by its gate
+  between about 70 and 130 nA over the corners (device currents printed from benches/comp.sp,
+  schematic, 2026-12-25). The pair (8/2 um, IC 0.04) is limited by its gate
   on the ramp, and the load (0.6/17 um, IC 1.7) by the delay that its gate area adds; the offset
   is 1.40 mV sigma over 30 samples on the schematic comparator (`signoff sim signoff/badro.toml
   comp_offset --corner tt` before the cell was drawn, 2026-12-25) and 1.51 mV on the drawn cell
