@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import badro  # noqa: E402
 import design  # noqa: E402
-from spicerun import ROOT, SimulationError, simulate  # noqa: E402
+from spicerun import SimulationError, simulate  # noqa: E402
+from trim import period  # noqa: E402
 
 FRACTIONS = [0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 1]
 SETTLE_US = 50      # bias, vbp and vth settled at every corner (startup is at most 8 us)
@@ -350,29 +351,15 @@ def noise(vth, vbp, balance=None):
     return spectra
 
 
-# WHOLE CIRCUIT
-CIRCUIT_DECK = """.include "{root}/spice/badro.spice"
-.include "{root}/benches/fixture.inc"
-.include "{root}/benches/code.inc"
-.param code={code}
-.save v(clk)
-.tran 10n 110u 0 100n
-.meas tran t1 when v(clk)={{vdd / 2}} rise=1
-.meas tran t2 when v(clk)={{vdd / 2}} rise=2
-"""
-
-
 def main():
     code = design.NOMINAL_CODE
     figures = blocks(code)
     delay = simulate("delay", f"BADRO model delay at code {code}", delay_deck(code), ["comp", "latch"])
-    circuit = simulate("circuit", f"BADRO whole circuit at code {code}", CIRCUIT_DECK.format(root=ROOT, code=code),
-                       ["t1", "t2"])
     corner = badro.Corner(rth_ohm=figures["rth"], ith_a=figures["ith"], levels_v=figures["levels"],
                           iramp_a=figures["iramp"], charge_c=figures["charge"], plates_f=figures["plates"],
                           leak_a=figures["leak"], delay_comp_s=delay["comp"], delay_latch_s=delay["latch"])
     model_period = badro.period_s(corner)
-    circuit_period = circuit["t2"] - circuit["t1"]
+    circuit_period = period("circuit", code)
 
     # JITTER ESTIMATE
     quiet = noise(figures["vth"], figures["vbp"])

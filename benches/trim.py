@@ -13,10 +13,26 @@ PERIOD_DECK = """.include "{root}/spice/badro.spice"
 .include "{root}/benches/fixture.inc"
 .include "{root}/benches/code.inc"
 .param code={code}
-.save v(clk)
+.save v(VDD) v(clk)
 .tran 10n {stop}u 0 100n
-.meas tran t1 when v(clk)={{vdd / 2}} rise=1
-.meas tran t2 when v(clk)={{vdd / 2}} rise=2
+.control
+* The run pauses at each edge of clk up to the second rising one; the stop time only bounds a
+* run that never gets there.
+stop when v(clk) > 0.9
+run
+delete all
+stop when v(clk) < 0.2
+resume
+delete all
+stop when v(clk) > 0.9
+resume
+meas tran vsup find v(VDD) at=5u
+let half = vsup / 2
+meas tran t1 when v(clk)=$&half rise=1
+meas tran t2 when v(clk)=$&half rise=2
+echo "t1 = $&t1"
+echo "t2 = $&t2"
+.endc
 """
 
 
