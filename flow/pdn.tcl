@@ -1,0 +1,14 @@
+# GLOBAL CONNECTIONS
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+# GRID
+# The block sits on vdd_sw inside the analog macro, so it is fed from a Metal4 and Metal5 ring
+# rather than the platform's TopMetal grid, which needs a core some 70 um wide.
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal5}
+add_pdn_ring -grid {grid} -layers {Metal4 Metal5} -widths {1.8} -spacings {0.6} -core_offsets {1.2}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins -extend_to_core_ring
+add_pdn_connect -grid {grid} -layers {Metal1 Metal4}
+add_pdn_connect -grid {grid} -layers {Metal4 Metal5}
