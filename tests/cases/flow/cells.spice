@@ -1,0 +1,2 @@
+* cells of one run
+.include "counter.spice"
