@@ -4,8 +4,8 @@ add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
 
 # GRID
-# The block sits on vdd_sw inside the analog macro, so it is fed from a Metal4 and Metal5 ring
-# rather than the platform's TopMetal grid, which needs a core some 70 um wide.
+# A Metal4 and Metal5 ring in place of the platform's TopMetal grid, whose stripes do not fit a core
+# of 30 um (PDN-0185). The block is fed from vdd_sw inside the analog macro.
 set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {Metal5}
 add_pdn_ring -grid {grid} -layers {Metal4 Metal5} -widths {1.8} -spacings {0.6} -core_offsets {1.2}

@@ -1,4 +1,4 @@
-# sta -exit flow/sta.tcl, with BADRO_LIB, BADRO_SDC and BADRO_RESULTS set
+# ONE CORNER
 foreach library $::env(BADRO_LIB) {
   read_liberty $library
 }
@@ -7,6 +7,7 @@ link_design badro_ctl
 read_spef $::env(BADRO_RESULTS)/6_final.spef
 report_parasitic_annotation
 
+# CONSTRAINTS AND DERATES
 set ::clock_tree_built 1
 set sta_recovery_removal_checks_enabled 1
 read_sdc $::env(BADRO_SDC)
