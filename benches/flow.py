@@ -222,7 +222,7 @@ def main(arguments):
     folder = Path(arguments[0] if arguments else os.environ["SIGNOFF_DIR"]).resolve()
     netlist = Path(os.environ.get("SIGNOFF_NETLIST", ROOT / "build" / "spice" / "badro_ctl.spice"))
     flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    if not (flow_home / "Makefile").is_file():
+    if not flow_home.is_absolute() or not (flow_home / "Makefile").is_file():
         raise FlowError("$FLOW_HOME does not hold OpenROAD-flow-scripts")
     folder.mkdir(parents=True, exist_ok=True)
     for stage in STAGES:
