@@ -55,8 +55,8 @@ def step_pwl(fractions, start_us, step_us):
 # BLOCKS DECK
 # The bias and the mirror run as in the macro. The mirror's ramp output is held at each level
 # from 0 to vth in turn, and a copy of Rth carries vth, so that Ith, Rth and Iramp(v) are read
-# at the corner. Three ramp blocks at the code are driven at their ramp pin: a ramp to vth for
-# the capacitance, one held at half of vth for what its discharge stack, its off trim plates and
+# at the corner. Ramp blocks are driven at their ramp pin: one at the code and one at code 0
+# ramped to vth for the capacitance, one at the code held at half of vth for what its discharge stack, its off trim plates and
 # its comparator leak, and an idle block (dis high) on the held one's iramp net for its steering
 # leakage. A driven block's iramp pin follows its ramp pin, so its steering carries no current,
 # and a comparator on each driven ramp adds its input, with its minus input on a stiff copy of
@@ -108,6 +108,7 @@ xrh1 r10 0 0 rhigh w=0.5u l=61u
 
 * TRIM AND DISCHARGE CONTROLS
 {trim_buffers("tr", code)}
+{trim_buffers("tz", 0)}
 vdlo dlo 0 0
 vdhi dhi 0 {{vdd}}
 xbdl dison dlo DRV 0 sg13g2_buf_1
@@ -122,6 +123,13 @@ xrf VDD 0 nfi nf dison {pins("tr")} badro_ramp
 xcf VDD 0 pd vbp nf vthc of badro_comp
 cwf nf 0 10f
 cof of 0 5f
+bz nzd 0 v=v(vthc) * v(ff)
+vqz nzd nz 0
+bzi nzi 0 v=v(nz)
+xrz VDD 0 nzi nz dison {pins("tz")} badro_ramp
+xcz VDD 0 pd vbp nz vthc oz badro_comp
+cwz nz 0 10f
+coz oz 0 5f
 bp npd 0 v=v(vthc) * v(ff)
 vqp npd np 0
 xpc0 np 0 cap_cmim w=35.6u l=35.6u
@@ -139,7 +147,7 @@ cos os 0 5f
 vqi nsi ni 0
 xri VDD 0 ni nidle disoff {pins("tr")} badro_ramp
 
-.save v(nf) v(vth) v(vbp) i(vqf) i(vqp) i(vqs) i(vqi) i(vmi) i(vrs)
+.save v(nf) v(vth) v(vbp) i(vqf) i(vqz) i(vqp) i(vqs) i(vqi) i(vmi) i(vrs)
 .control
 tran 10n {stop:.6g}u 0 50n
 {chr(10).join(measures)}
@@ -147,12 +155,14 @@ meas tran vth_v avg v(vth) from={settle - 2}u to={settle}u
 meas tran irs avg i(vrs) from={settle - 2}u to={settle}u
 meas tran vbp_v avg v(vbp) from={settle - 2}u to={settle}u
 meas tran qp integ i(vqp) from={settle}u to={settle + fast}u
+meas tran qz integ i(vqz) from={settle}u to={settle + fast}u
 meas tran qs avg i(vqs) from={settle + 2 * fast}u to={settle + hold}u
 meas tran qi avg i(vqi) from={settle + 2 * fast}u to={settle + hold}u
 echo "vth = $&vth_v"
 echo "irth = $&irs"
 echo "vbp = $&vbp_v"
 echo "plates = $&qp"
+echo "zero = $&qz"
 echo "held = $&qs"
 echo "idle = $&qi"
 .endc
@@ -160,7 +170,7 @@ echo "idle = $&qi"
 
 
 def blocks(code):
-    names = ["vth", "irth", "vbp", "plates", "held", "idle"]
+    names = ["vth", "irth", "vbp", "plates", "zero", "held", "idle"]
     for index in range(len(FRACTIONS)):
         names += [f"level{index}", f"charge{index}", f"iramp{index}"]
     found = simulate("blocks", f"BADRO model blocks at code {code}", blocks_deck(code), names)
@@ -174,7 +184,7 @@ def blocks(code):
     rth = vth / found["irth"]
     leak = found["held"] + found["idle"]
     return {"vth": vth, "vbp": found["vbp"], "rth": rth, "ith": vth / rth, "levels": levels, "charge": charge, "iramp": iramp,
-            "plates": found["plates"] / vth, "leak": leak}
+            "plates": found["plates"] / vth, "zero": found["zero"] / vth, "leak": leak}
 
 
 # DELAY DECK
@@ -378,6 +388,9 @@ def main():
     print(f"leak_pa = {figures['leak'] * 1e12:.4g}")
     print(f"td_comp_us = {delay['comp'] * 1e6:.4g}")
     print(f"td_latch_ns = {delay['latch'] * 1e9:.4g}")
+    unit = (badro.capacitance_f(figures["levels"], figures["charge"]) - figures["zero"]) / code
+    print(f"unit_ratio = {unit / figures['zero']:.5g}")
+    print(f"td_us = {(delay['comp'] + delay['latch']) * 1e6:.4g}")
     print(f"period_model_us = {model_period * 1e6:.6g}")
     print(f"period_circuit_us = {circuit_period * 1e6:.6g}")
     for name, value in badro.terms_s(corner).items():
