@@ -147,13 +147,14 @@ cos os 0 5f
 vqi nsi ni 0
 xri VDD 0 ni nidle disoff {pins("tr")} badro_ramp
 
-.save v(nf) v(vth) v(vbp) i(vqf) i(vqz) i(vqp) i(vqs) i(vqi) i(vmi) i(vrs)
+.save v(nf) v(vth) v(vbp) v(xbias.vbn) i(vqf) i(vqz) i(vqp) i(vqs) i(vqi) i(vmi) i(vrs)
 .control
 tran 10n {stop:.6g}u 0 50n
 {chr(10).join(measures)}
 meas tran vth_v avg v(vth) from={settle - 2}u to={settle}u
 meas tran irs avg i(vrs) from={settle - 2}u to={settle}u
 meas tran vbp_v avg v(vbp) from={settle - 2}u to={settle}u
+meas tran vbn_v avg v(xbias.vbn) from={settle - 2}u to={settle}u
 meas tran qp integ i(vqp) from={settle}u to={settle + fast}u
 meas tran qz integ i(vqz) from={settle}u to={settle + fast}u
 meas tran qs avg i(vqs) from={settle + 2 * fast}u to={settle + hold}u
@@ -161,6 +162,7 @@ meas tran qi avg i(vqi) from={settle + 2 * fast}u to={settle + hold}u
 echo "vth = $&vth_v"
 echo "irth = $&irs"
 echo "vbp = $&vbp_v"
+echo "vbn = $&vbn_v"
 echo "plates = $&qp"
 echo "zero = $&qz"
 echo "held = $&qs"
@@ -170,7 +172,7 @@ echo "idle = $&qi"
 
 
 def blocks(code):
-    names = ["vth", "irth", "vbp", "plates", "zero", "held", "idle"]
+    names = ["vth", "irth", "vbp", "vbn", "plates", "zero", "held", "idle"]
     for index in range(len(FRACTIONS)):
         names += [f"level{index}", f"charge{index}", f"iramp{index}"]
     found = simulate("blocks", f"BADRO model blocks at code {code}", blocks_deck(code), names)
@@ -183,7 +185,7 @@ def blocks(code):
     vth = found["vth"]
     rth = vth / found["irth"]
     leak = found["held"] + found["idle"]
-    return {"vth": vth, "vbp": found["vbp"], "rth": rth, "ith": vth / rth, "levels": levels, "charge": charge, "iramp": iramp,
+    return {"vth": vth, "vbp": found["vbp"], "vbn": found["vbn"], "rth": rth, "ith": vth / rth, "levels": levels, "charge": charge, "iramp": iramp,
             "plates": found["plates"] / vth, "zero": found["zero"] / vth, "leak": leak}
 
 
@@ -248,14 +250,16 @@ echo "latch = $&latch"
 # NOISE DECK
 # .noise at the operating point just before a crossing. The mirror and the comparator take vbp
 # at its running level: through a VCVS and a source that moves the reference's DC point to it,
-# because the reference's bias_ok timer can settle in another state at .op; or, for the quiet
+# because .op can settle the reference in another state. Its nodes are set near the running
+# ones, with the start-up stage on: x floats at DC, and with x high the reference's
+# zero-current state is a solution too (it was, at slow). Or, for the quiet
 # run, from a source alone, which leaves out the reference's noise. That noise moves Ith and
 # Iramp together and cancels in their ratio below about 1/t_ramp. The mirror's ramp output is held at half of vth through a
 # meter whose current a CCVS turns into a voltage, and one comparator's plus input is set to the
 # level where o1 balances dm. Three spectra are written: the noise at vth, the noise at o1
 # referred to the plus input (the threshold's noise through the minus input included), and the
 # ramp current's, 1 V for 1 uA.
-def noise_deck(vth, vbp, balance=None):
+def noise_deck(vth, vbp, vbn, balance=None):
     """The quiet run finds the comparator's balance and writes all three spectra; the noisy run,
     given that balance, writes the threshold's alone."""
     quiet = balance is None
@@ -289,9 +293,12 @@ wrdata {prefix}_comparator.dat inoise_spectrum
 noise v(hn) vin dec 20 10 100meg
 setplot previous
 wrdata {prefix}_ramp.dat onoise_spectrum"""
+    vdd = float(os.environ["SIGNOFF_VDD"])
     return f"""vdd VDD 0 {{vdd}}
 vdrv DRV 0 {{vdd}}
 vpdin pdin 0 0
+.nodeset v(vbp)={vbp:.6g} v(xbias.vbn)={vbn:.6g} v(xbias.x)=0 v(xbias.y)={vdd} v(xbias.cok)={vdd}
++ v(xbias.n1)=0 v(xbias.n2)={vdd} v(bias_ok)={vdd}
 xbpd pd pdin DRV 0 sg13g2_buf_1
 xbias VDD 0 pd vbp bias_ok badro_bias
 vhin hin 0 0
@@ -341,10 +348,10 @@ def read_spectrum(path, name):
     return frequency, density
 
 
-def noise(vth, vbp, balance=None):
+def noise(vth, vbp, vbn, balance=None):
     """Power densities from a noise deck (V^2/Hz, A^2/Hz) and the comparator's balance, in V."""
     prefix = "quiet" if balance is None else "noisy"
-    found = simulate(f"noise_{prefix}", f"BADRO model noise, {prefix} reference", noise_deck(vth, vbp, balance),
+    found = simulate(f"noise_{prefix}", f"BADRO model noise, {prefix} reference", noise_deck(vth, vbp, vbn, balance),
                      ["vth_op", "vbal"])
     if abs(found["vth_op"] / vth - 1) > 0.02:
         raise SimulationError(f"the {prefix} noise deck's operating point has vth {found['vth_op']:.4g} V, "
@@ -372,8 +379,8 @@ def main():
     circuit_period = period("circuit", code)
 
     # JITTER ESTIMATE
-    quiet = noise(figures["vth"], figures["vbp"])
-    noisy = noise(figures["vth"], figures["vbp"], balance=quiet["balance"])
+    quiet = noise(figures["vth"], figures["vbp"], figures["vbn"])
+    noisy = noise(figures["vth"], figures["vbp"], figures["vbn"], balance=quiet["balance"])
     ramp = badro.ramp_time_s(corner.levels_v, corner.charge_c, corner.iramp_a)
     capacitance = badro.capacitance_f(corner.levels_v, corner.charge_c)
     decision = badro.decision_noise_v(quiet["frequency"], quiet["comparator"], noisy["threshold"],

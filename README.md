@@ -91,9 +91,46 @@ The waveform plot is from `make typical` (tt, code 23, bias and comparators extr
 | vdd_sw_droop (own row): dip through a clk edge | at most 10% of VDD | 7.6% | fast | extracted core | met |
 | vbp_dip (own row): vbp at a comparator trip | at most 5 mV | 0.56 mV | fast | extracted core | met |
 | idd_range (own row): active current | at most 1 uA | 0.928 uA | fast | extracted core | met |
-| model_match, jitter, logic_bench, flow rows | | not built | | | pending |
+| model_match: model period against the whole circuit at code 23 | at most 2% | 0.26% | slow | model from extracted blocks, against the extracted core | met |
+| jitter (stretch): cycle jitter, an estimate from .noise | at most 0.1% | 0.173% (0.144% at tt, 0.094% at fast) | slow | model | missed, pending |
+| logic_bench: counter testbench and reset test failures | 0 | 0 | RTL and gates | Icarus | met |
+| flow_violations: routed counter, DRC, antenna and electrical | 0 | 0 | slow and fast | OpenROAD | met |
+| flow_setup: worst setup slack, 5% derate | at least 0 | 12499.6 ns (rst recovery) | slow | routed counter | met |
+| flow_hold: worst hold slack, 5% derate | at least 0 | 0.190 ns | fast | routed counter | met |
 
-What is not met or not built yet is in signoff/pending, which CI prints.
+What is not met or not built yet is in signoff/pending, which CI prints. doc/datasheet.md is
+the integrator's view: ports, the electrical table and the main curves.
+
+### Period model
+
+model/badro.py states the period as T = 2 (t_ramp + t_leak + td_comp + td_latch), where t_ramp
+is the integral of C(v) dv / Iramp(v) from 0 to Vth = Rth Ith. The command bench
+benches/model.py fills it at the corner from block simulations on the same netlists as the
+whole circuit: the reference and mirror with the ramp output held at each level and a copy of
+Rth (Vth, Rth, Ith, Iramp(v)), ramp blocks at code 23 and code 0 driven to vth with their
+comparators (C(v), the unit ratio), a ramp held at half of vth and an idle side (leakage), and
+the bias, mirror, ramps, comparators and latch from release to B's first trip (td). It then runs
+the whole circuit at code 23 and prints the period error and each term's share.
+
+| corner | model | whole circuit | error | plates | parasitic C | comparator | leakage | latch |
+|---|---|---|---|---|---|---|---|---|
+| tt | 30.527 us | 30.595 us | 0.22% | 94.59% | 2.79% | 2.59% | 0.02% | 0.008% |
+| slow | 36.888 us | 36.985 us | 0.26% | 94.86% | 2.99% | 2.13% | 0.01% | 0.010% |
+| fast | 24.808 us | 24.864 us | 0.22% | 94.62% | 3.05% | 2.09% | 0.26% | 0.008% |
+
+The model comes out 0.22 to 0.26% short at every corner. The trim's constants in
+model/design.py are the model's own figures at tt: a unit ratio of 0.011339 and a delay of
+0.3966 us.
+
+The cycle jitter is an estimate from .noise and never a transient result, because ngspice's
+devices are silent in a transient. The input-referred noise at the comparator's decision
+(its own, the mirror's and Rth's at vth, and the reference's share above 1/t_ramp, where the
+ramp no longer cancels it) is integrated up to 1/(2 td), the ramp current's own noise is
+integrated over the ramp, and kT/C is left at discharge. Their sum over the ramp's slope gives
+one crossing, and a period holds two. The kit's rppd and rhigh make 4kTR in .noise (a lone
+582 kOhm rppd gave 3.07 uV against 3.09 uV over 10 Hz to 1 kHz). The estimate misses the 0.1%
+stretch goal at tt and slow; doc/failures.md records a filter cap on vth that met it and why it
+was not kept.
 
 ### Supply current over the range
 

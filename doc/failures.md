@@ -202,3 +202,34 @@ Cause: the tail follows the reference current, which worst-case resistors at 27 
 Figures from `make crossings` with the comparator extracted, 2026-12-25. Not mended: the
 oscillator runs normally there and the trim removes the longer period; a tail independent of
 the reference would need a second reference. Listed in signoff/pending.
+
+## Period model: a leakage of -19 pA from two ramps at different rates
+Cause: the first model bench took the leakage over a ramp as the charge of a ramp at the
+half-period rate less that of a 1 us ramp, both to vth. The fast ramp kicked vth through the
+comparators' inputs by 4 mV, and the comparators' inputs take a little more charge at the fast
+rate, so the difference came out negative at tt. Fix: the driven ramps and their comparators
+follow a stiff copy of vth, the capacitance comes from a 3 us ramp, and the leakage is the
+current into a ramp held at half of vth, 2 to 15 us after it gets there, plus the idle side's
+steering current. The model then agrees with the whole circuit within 0.26% at every corner.
+
+## Noise deck: .op found the reference in another state
+Cause: the .noise runs need an operating point, and .op of the reference with its bias_ok timer
+settled with vth at 0.326 V against 0.308 V in the running circuit at tt, depending on small
+changes in the deck (a 0 V source on vbp was enough). Fix: the mirror and the comparator take
+vbp through a VCVS and a source that moves the reference's DC point to the level the block
+deck measured in a transient, and the deck checks that vth is within 2% of the running value or
+fails.
+
+## Cycle jitter estimate 0.14% at tt and 0.17% at slow against the 0.1% stretch goal (first attempt)
+Cause: the estimate from .noise (benches/model.py) is dominated by the noise at vth within the
+comparator's decision band: the threshold current's noise through the 6 MOhm of Rth and Rth's
+own 4kTR reach about 500 kHz on vth's 20 fF of wire and gate, and above 1/t_ramp (67 kHz at tt)
+the reference's share is no longer cancelled by the ramp. Attempt: 1 pF of cap_cmim from vth to
+VSS band-limits vth near 26 kHz, and the estimate fell to 0.093% at tt and 0.064% at fast (the
+slow run did not finish: its noise deck's .op left the reference off, since mended). It was not
+kept: vth then settles with a 5 to 7 us time constant after enable, so the first period after
+release came out 0.29% short at fast and 0.50% at fast and 1.08 V (the osc bench's
+first_period_ppm), and the trim, drift and duty benches, which take that first period, would
+have to run one period longer (`signoff sim signoff/badro.toml model osc`, a copy of the
+project with the cap, 2026-12-25). The stretch row stays missed and is listed in
+signoff/pending.
