@@ -41,6 +41,18 @@ def pins(prefix):
     return " ".join(f"{prefix}{bit}" for bit in range(6))
 
 
+def driven_ramp(name, fraction, trim):
+    """A ramp block whose ramp pin n<name> follows vth times v(<fraction>) through the meter
+    vq<name>, with its iramp pin n<name>i on a copy and a comparator o<name> on the ramp."""
+    return f"""b{name} n{name}d 0 v=v(vthc) * v({fraction})
+vq{name} n{name}d n{name} 0
+b{name}i n{name}i 0 v=v(n{name})
+xr{name} VDD 0 n{name}i n{name} dison {pins(trim)} badro_ramp
+xc{name} VDD 0 pd vbp n{name} vthc o{name} badro_comp
+cw{name} n{name} 0 10f
+co{name} o{name} 0 5f"""
+
+
 def step_pwl(fractions, start_us, step_us):
     """A staircase through the fractions, each held for step_us, with 20 ns edges."""
     points = [(0, fractions[0])]
@@ -116,20 +128,8 @@ xbdh disoff dhi DRV 0 sg13g2_buf_1
 
 * FAST RAMP
 vff ff 0 pwl(0 0 {settle}u 0 {settle + fast}u 1)
-bf nfd 0 v=v(vthc) * v(ff)
-vqf nfd nf 0
-bfi nfi 0 v=v(nf)
-xrf VDD 0 nfi nf dison {pins("tr")} badro_ramp
-xcf VDD 0 pd vbp nf vthc of badro_comp
-cwf nf 0 10f
-cof of 0 5f
-bz nzd 0 v=v(vthc) * v(ff)
-vqz nzd nz 0
-bzi nzi 0 v=v(nz)
-xrz VDD 0 nzi nz dison {pins("tz")} badro_ramp
-xcz VDD 0 pd vbp nz vthc oz badro_comp
-cwz nz 0 10f
-coz oz 0 5f
+{driven_ramp("f", "ff", "tr")}
+{driven_ramp("z", "ff", "tz")}
 bp npd 0 v=v(vthc) * v(ff)
 vqp npd np 0
 xpc0 np 0 cap_cmim w=35.6u l=35.6u
@@ -137,13 +137,7 @@ xpc0 np 0 cap_cmim w=35.6u l=35.6u
 
 * HELD RAMP AND IDLE SIDE
 vfs fs 0 pwl(0 0 {settle}u 0 {settle + fast}u 0.5)
-bs nsd 0 v=v(vthc) * v(fs)
-vqs nsd ns 0
-bsi nsi 0 v=v(ns)
-xrs VDD 0 nsi ns dison {pins("tr")} badro_ramp
-xcs VDD 0 pd vbp ns vthc os badro_comp
-cws ns 0 10f
-cos os 0 5f
+{driven_ramp("s", "fs", "tr")}
 vqi nsi ni 0
 xri VDD 0 ni nidle disoff {pins("tr")} badro_ramp
 

@@ -3,8 +3,10 @@
 Each half period is one ramp from the discharged cap to the threshold, plus the comparator and
 latch delay that hands the current to the other cap:
 
-    T = 2 t_ramp + t_leak,A + t_leak,B + td_A + td_B
+    T = 2 (t_ramp + t_leak + td_comp + td_latch)
     t_ramp = integral from 0 to Vth of C(v) dv / Iramp(v),   Vth = Rth Ith
+
+with each delay the mean of sides A and B.
 
 C(v) is the ramp node's capacitance at the code (the cap_cmim plates, the array's switches and
 plates, the comparator's input), Iramp(v) the mirror's output at the ramp voltage. The charge
