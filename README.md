@@ -202,7 +202,8 @@ cell still has a large empty well area above its bias column, which a compaction
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine, and ngspice,
-Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff
+Yosys, Icarus Verilog, KLayout, OpenROAD with OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`
+(whose scripts need PyYAML in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff
 run` is signed off; SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
@@ -219,6 +220,16 @@ signoff/pending.
   benches/crossings.toml (doc/crossings.md), and `make trim-mismatch` the one-shot trim at slow
   under 10 fixed-seed samples. Neither is part of CI.
 - `make tables` remakes the sizing tables in tables/ and doc/gmid_ic.png.
+- `make logic` runs the counter's testbench and reset test (benches/badro_ctl_tb.sv,
+  benches/badro_ctl_reset_tb.sv) under Icarus Verilog on the RTL and on the gates of the netlist
+  that the transistor benches simulate, and prints the failures.
+- `make flow` runs the counter through the stock OpenROAD-flow-scripts in `$FLOW_HOME`
+  (platform ihp-sg13g2) into build/flow and prints the routing, antenna and electrical
+  violations and the worst setup and hold slack at slow and fast with a 5% derate. signoff runs
+  the same script as the bench flow.
+- `make datasheet` runs the datasheet's sweeps (benches/datasheet.toml and the model at the
+  three corners) into build/datasheet and remakes the curves in doc/. It takes about an hour of
+  CPU and is not part of CI.
 
 ## Layout of the project
 
@@ -226,12 +237,13 @@ signoff/pending.
 |---|---|
 | spice/ | one hand-written subcircuit a block; badro_ramp.spice is typed out by scripts/gen_ramp.py |
 | rtl/ | badro_ctl.sv, the start-up counter |
-| benches/ | ngspice decks and the command benches (trim, tune, drift) with their measurements |
+| flow/ | the counter's OpenROAD flow settings, SDC, power grid, tracks and timing script |
+| benches/ | ngspice decks, the command benches (trim, tune, drift, model, logic, flow) with their measurements, the counter's SystemVerilog testbenches, and the datasheet's and crossings' configurations |
 | tables/ | gm/ID, EKV specific current and comparator delay from ngspice sweeps, with their scripts |
-| model/ | the trim computation and its design constants |
+| model/ | the period and jitter model, the trim computation and its design constants |
 | signoff/ | the configuration, the locked limits (a copy) and the pending list |
 | layout/ | draw_core.py, which draws badro_bias and badro_comp from the kit's PCells, and its plot script |
-| doc/ | design review, design failures, sizing, crossing corners, plots |
+| doc/ | datasheet, design review, design failures, sizing, crossing corners, plots |
 | tests/ | pytest tests, planted faults |
 
 ## Bench run times
