@@ -8,6 +8,7 @@ LAYOUT_ENV := build/layout-venv
 LAYOUT_CELLS := badro_bias badro_comp
 
 include mk/ctl.mk
+include mk/datasheet.mk
 
 .PHONY: all netlists layout layout-plot tables test typical crossings trim-mismatch signoff check clean
 

@@ -1,0 +1,26 @@
+# Datasheet curves, outside CI: sweeps of the signed-off decks and two waveform benches
+
+DATASHEET        := build/datasheet
+DATASHEET_CONFIG := benches/datasheet.toml
+DATASHEET_JOBS   ?= 3
+DATASHEET_SIM     = $(SIGNOFF) sim $(DATASHEET_CONFIG) -j $(DATASHEET_JOBS)
+SHEET_TEMPS      := -20,5,27,55,85
+
+.PHONY: datasheet datasheet-runs datasheet-plots
+
+datasheet: datasheet-runs
+	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET) doc
+
+# Each corner runs at the code that its one-shot trim at 27 C and 1.2 V chose.
+datasheet-runs: netlists layout
+	$(DATASHEET_SIM) sheet_osc --corner tt --at code=23 --at temp=$(SHEET_TEMPS) --at vdd=1.08,1.2,1.32 --out $(DATASHEET)/freq_tt
+	$(DATASHEET_SIM) sheet_osc --corner slow --at code=3 --at temp=$(SHEET_TEMPS) --at vdd=1.08,1.2,1.32 --out $(DATASHEET)/freq_slow
+	$(DATASHEET_SIM) sheet_osc --corner fast --at code=50 --at temp=$(SHEET_TEMPS) --at vdd=1.08,1.2,1.32 --out $(DATASHEET)/freq_fast
+	$(DATASHEET_SIM) sheet_osc --corner tt --at code=0,8,16,23,32,40,48,56,63 --out $(DATASHEET)/freq_code
+	$(DATASHEET_SIM) sheet_current --corner tt,slow,fast --at code=23 --at temp=-20,27,85 --at vdd=1.08,1.32 --out $(DATASHEET)/current
+	$(DATASHEET_SIM) wake_wave --corner tt,slow,fast --at code=23 --out $(DATASHEET)/wake
+	$(DATASHEET_SIM) supply_step --corner tt,slow,fast --at code=23 --at vdd=1.2 --out $(DATASHEET)/supply_step
+
+# The plots alone, from the runs already under build/datasheet.
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py $(DATASHEET) doc
