@@ -178,7 +178,7 @@ def plot_freq_code(out, pictures, lines):
     axis.axhline(32.768, color="grey", linewidth=0.8)
     axis.set_xlabel("trim code")
     axis.set_ylabel("frequency (kHz)")
-    axis.set_title(f"Frequency against trim code, tt, 1.2 V, 27 C ({SOURCE})", fontsize=9)
+    axis.set_title(f"Frequency against trim code at tt, 1.2 V, 27 C\n({SOURCE})", fontsize=9)
     save(axis.figure, Path(pictures) / "freq_code.png")
     lines += ["## Frequency against trim code", "", "tt, 1.2 V, 27 C.", "", "| code | kHz | period (us) |", "|---|---|---|"]
     lines += [f"| {code:g} | {freq:.3f} | {1e3 / freq:.3f} |" for code, freq in zip(codes, freqs)]
