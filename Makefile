@@ -9,6 +9,7 @@ LAYOUT_CELLS := badro_bias badro_comp
 
 include mk/ctl.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 .PHONY: all netlists layout layout-plot tables test typical crossings trim-mismatch signoff check clean
 
