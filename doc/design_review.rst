@@ -172,6 +172,9 @@ make crossings.
        ideal source.
      - minor
      - In the drawn comparator, inn and vbp are kept away from the switching nets or shielded;
-       the routing between blocks is not drawn yet and keeps its estimated loads.
-     - drift on the extracted core; the datasheet's supply-step curve is not built yet
-       (signoff/pending).
+       the routing between blocks is not drawn yet and keeps its estimated loads. The
+       supply-step bench feeds VDD through 100 Ohm: a 1.2 to 1.08 V step in 1 us pulls vth down
+       20 mV, which recovers over about 10 us, so one period came 1.9% short at tt; the settled
+       shift is about 0.6% a volt (`make datasheet`, 2026-12-25). No row limits a single period
+       through a supply step, and the step's phase in the cycle was not swept.
+     - drift on the extracted core; the datasheet's supply-step curve (doc/datasheet.md).
