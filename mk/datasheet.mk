@@ -22,6 +22,7 @@ datasheet-runs: netlists layout
 	$(DATASHEET_SIM) wake_wave --corner tt,slow,fast --at code=23 --out $(DATASHEET)/wake
 	$(DATASHEET_SIM) supply_step --corner tt,slow,fast --at code=23 --at vdd=1.2 --out $(DATASHEET)/supply_step
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/model
+	$(DATASHEET_SIM) resistor_noise --corner tt,slow,fast --out $(DATASHEET)/resistor_noise
 
 # The plots alone, from the runs already under build/datasheet.
 datasheet-plots:

@@ -127,8 +127,9 @@ devices are silent in a transient. The input-referred noise at the comparator's 
 (its own, the mirror's and Rth's at vth, and the reference's share above 1/t_ramp, where the
 ramp no longer cancels it) is integrated up to 1/(2 td), the ramp current's own noise is
 integrated over the ramp, and kT/C is left at discharge. Their sum over the ramp's slope gives
-one crossing, and a period holds two. The kit's rppd and rhigh make 4kTR in .noise (a lone
-582 kOhm rppd gave 3.07 uV against 3.09 uV over 10 Hz to 1 kHz). The estimate misses the 0.1%
+one crossing, and a period holds two. The kit's rppd and rhigh make 4kTR in .noise:
+benches/resistor_noise.sp puts each beside a plain resistor and gives a ratio of 1.000 at tt,
+slow and fast (`signoff sim benches/datasheet.toml resistor_noise`, 2026-12-25). The estimate misses the 0.1%
 stretch goal at tt and slow; doc/failures.md records a filter cap on vth that met it and why it
 was not kept.
 

@@ -138,7 +138,8 @@ The jitter estimate takes the noise at the comparator's decision with the refere
 left out below 1/t_ramp (it moves Ith and Iramp together and cancels in their ratio), adds the
 ramp current's own noise integrated over the ramp and kT/C at discharge, and divides by the
 ramp slope. One crossing is 31 ns at tt (45 ns at slow, 16 ns at fast), and a period holds two.
-The kit's rppd and rhigh make 4kTR in .noise, which was checked on a lone resistor. The noise at
+The kit's rppd and rhigh make 4kTR in .noise: benches/resistor_noise.sp gives a ratio of 1.000
+to a plain resistor's noise at tt, slow and fast. The noise at
 vth dominates; doc/failures.md records a filter cap that met 0.1% and why it was not kept.
 
 ## Counter
