@@ -1,10 +1,18 @@
 import argparse
+import atexit
 import os
 import pathlib
+import shutil
 import sys
 import tempfile
 
 import gdstk
+
+# The kit's PCell library writes each preprocessed module to one fixed name in the temp folder
+# and removes it, so two drawings at once (the faults' builds run in parallel) delete each
+# other's files. Each run gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="badro-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 KIT_PYTHON = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]

@@ -233,3 +233,11 @@ first_period_ppm), and the trim, drift and duty benches, which take that first p
 have to run one period longer (`signoff sim signoff/badro.toml model osc`, a copy of the
 project with the cap, 2026-12-25). The stretch row stays missed and is listed in
 signoff/pending.
+
+## Layout faults: the two drawings of the bias faults removed each other's PCell files
+Cause: signoff builds the two layout faults of signoff/bias.toml in parallel, and the kit's
+PCell library writes each preprocessed module to one fixed file in the temp folder and removes
+it after loading. One build found its file already gone (FileNotFoundError on
+via_stack_code_pre.py), and the fault counted as failed to build (`.ci/run`, 2026-12-25). It had
+passed before by the order of the two builds. Fix: layout/draw_core.py gives each run a temp
+folder of its own; three drawings at once then gave the same geometry as one.
