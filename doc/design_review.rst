@@ -108,7 +108,7 @@ make crossings.
        1.23 to 1.34% against 1.2%.
      - serious
      - Third attempt: one thick-oxide sg13_hv_nmos switch a bit, 2^i x 0.3 um wide, so leakage
-       and RC per unit of capacitance are equal in every bit. Largest step 1.086 / 1.088 /
+       and RC per unit of capacitance are equal in every bit. Largest step 1.086 / 1.087 /
        1.084% at tt / slow / fast.
      - trim_step at every corner (tune bench).
    * - D2
@@ -159,8 +159,9 @@ make crossings.
      - CI took 39 minutes on 8 cores against an aim of 30.
      - moderate
      - chgtol 1e-15 with trtol 1; stop times cut to what each bench needs, the first period
-       after release checked to be a settled one. reltol 5e-5 against stalls under mismatch
-       costs a quarter more CPU; the whole run took 29 min 41 s.
+       after release checked to be a settled one, and the period benches stop after the second
+       rising edge of clk. reltol 5e-5 against stalls under mismatch costs a quarter more CPU;
+       with the model, logic and flow benches the whole run took 23 min 53 s.
      - CI's own time, in the README.
    * - D9
      - .ci/run installed with pip into the system Python, which Debian refuses.

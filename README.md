@@ -48,9 +48,10 @@ after that release.
 
 ## Results
 
-Every figure below is from ngspice at the corner named, from one run of `.ci/run` on a clean
-clone on 2026-12-25 (`signoff run` on signoff/badro.toml, signoff/bias.toml and
-signoff/comp.toml, whole), unless the row names another run. In every whole-circuit bench the
+Every figure below is from the corner named (ngspice, or Icarus and OpenROAD for the
+counter), from one run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run` on
+signoff/badro.toml, signoff/bias.toml and signoff/comp.toml, whole), unless the row names
+another run. In every whole-circuit bench the
 bias and both comparators are the drawn cells, extracted with their wiring capacitance; the
 mirror, ramps, latch and counter are schematics, and the nets between blocks carry estimated
 wire loads (spice/badro.spice). "Extracted core" below means that netlist; "schematic" means a
@@ -70,7 +71,7 @@ The waveform plot is from `make typical` (tt, code 23, bias and comparators extr
 | freq_reach: frequency at code 23 | 26.214 to 43.691 kHz | 27.04 to 40.22 kHz | slow, fast | extracted core | met |
 | trim_error: after the one-shot trim at 27 C, 1.2 V | at most 1% | 0.25% (codes 23, 3, 50 at tt, slow, fast) | tt | extracted core | met |
 | trim_span: T(63)/T(0) | at least 1.6667 | 1.6907 | fast | extracted core | met |
-| trim_step: largest step between adjacent codes | at most 1.2% | 1.088% | slow | extracted core | met |
+| trim_step: largest step between adjacent codes | at most 1.2% | 1.087% | slow | extracted core | met |
 | drift: trimmed code over -20 to 85 C and 1.08 to 1.32 V | at most 4% | 0.61% | fast, 85 C, 1.08 V | extracted core | met |
 | idd_active | at most 0.8 uA | 0.385 uA | tt | extracted core | met |
 | idd_active_stretch | at most 0.4 uA | 0.385 uA | tt | extracted core | met |
@@ -91,7 +92,7 @@ The waveform plot is from `make typical` (tt, code 23, bias and comparators extr
 | vdd_sw_droop (own row): dip through a clk edge | at most 10% of VDD | 7.6% | fast | extracted core | met |
 | vbp_dip (own row): vbp at a comparator trip | at most 5 mV | 0.56 mV | fast | extracted core | met |
 | idd_range (own row): active current | at most 1 uA | 0.928 uA | fast | extracted core | met |
-| model_match: model period against the whole circuit at code 23 | at most 2% | 0.26% | slow | model from extracted blocks, against the extracted core | met |
+| model_match: model period against the whole circuit at code 23 | at most 2% | 0.25% | slow | model from extracted blocks, against the extracted core | met |
 | jitter (stretch): cycle jitter, an estimate from .noise | at most 0.1% | 0.173% (0.144% at tt, 0.094% at fast) | slow | model | missed, pending |
 | logic_bench: counter testbench and reset test failures | 0 | 0 | RTL and gates | Icarus | met |
 | flow_violations: routed counter, DRC, antenna and electrical | 0 | 0 | slow and fast | OpenROAD | met |
@@ -114,11 +115,12 @@ the whole circuit at code 23 and prints the period error and each term's share.
 
 | corner | model | whole circuit | error | plates | parasitic C | comparator | leakage | latch |
 |---|---|---|---|---|---|---|---|---|
-| tt | 30.527 us | 30.595 us | 0.22% | 94.59% | 2.79% | 2.59% | 0.02% | 0.008% |
-| slow | 36.888 us | 36.985 us | 0.26% | 94.86% | 2.99% | 2.13% | 0.01% | 0.010% |
-| fast | 24.808 us | 24.864 us | 0.22% | 94.62% | 3.05% | 2.09% | 0.26% | 0.008% |
+| tt | 30.527 us | 30.595 us | 0.22% | 94.54% | 2.81% | 2.59% | 0.03% | 0.008% |
+| slow | 36.891 us | 36.985 us | 0.25% | 94.82% | 3.02% | 2.13% | 0.02% | 0.010% |
+| fast | 24.807 us | 24.864 us | 0.23% | 94.56% | 3.08% | 2.09% | 0.27% | 0.008% |
 
-The model comes out 0.22 to 0.26% short at every corner. The trim's constants in
+The figures are from the model bench in the `.ci/run` of 2026-12-25. The model comes out 0.22
+to 0.25% short at every corner, and doc/model_budget.png plots the terms. The trim's constants in
 model/design.py are the model's own figures at tt: a unit ratio of 0.011339 and a delay of
 0.3966 us.
 
@@ -255,15 +257,21 @@ Time of one run of each bench in the `.ci/run` of 2026-12-25 on 8 cores, from it
 
 | bench | simulated | time a run | runs in CI |
 |---|---|---|---|
-| osc, current, duty, pd | 110 to 170 us | 0.7 to 1.9 min | 4, 3, 33, 1 |
-| trim (two simulations) | 2 x 110 us | 1.7 to 2.4 min | 3 |
-| drift (three simulations) | 3 x 110 us | 2.3 to 3.0 min | 18 |
-| tune | about 1.1 ms | 8.4 to 11.1 min | 3 |
-| wake | 540 us | 3.4 to 4.9 min | 3 |
-| wake_pulse (two simulations) | 90 us + 560 us | 5.0 to 6.9 min | 3 |
-| wake_ramp | 1.25 ms | 3.7 to 7.4 min | 3 |
-| comp, comp_offset, mirror, startup | 45 us to 1.2 ms | 0.1 to 0.7 min | 3, 30, 30, 3 |
+| osc, pd | 170 us | 0.9 to 1.6 min | 4, 1 |
+| current, duty: up to the second rising edge of clk | 50 to 80 us | 0.5 to 0.7 min | 3, 33 |
+| trim (two simulations) | up to the second rising edge | 1.1 to 1.2 min | 3 |
+| drift (three simulations) | up to the second rising edge | 1.6 to 2.0 min | 18 |
+| tune | about 1.1 ms | 7.9 to 11.0 min | 3 |
+| wake | 540 us | 3.5 to 4.8 min | 3 |
+| wake_pulse (two simulations) | 90 us + 560 us | 4.2 to 6.0 min | 3 |
+| wake_ramp | 1.25 ms | 3.5 to 6.3 min | 3 |
+| model (blocks, delay, two noise decks, whole circuit) | 70 us + 30 to 50 us + .noise + one period | 1.3 to 1.5 min | 3 |
+| comp, comp_offset, mirror, startup | 45 us to 1.2 ms | 0.0 to 0.6 min | 3, 30, 30, 3 |
+| logic (Icarus) and flow (OpenROAD, two threads) | | under 0.1 and 0.8 min | 1, 1 |
 
-The whole `.ci/run` on a clean clone with an empty HOME took 29 min 41 s of wall time and
-3.4 hours of CPU on 8 cores (2026-12-25). drift and the 33 duty runs take the most CPU, and the
-tune runs the longest single simulations.
+The period benches pause at each edge of clk and stop just after the second rising one, since
+the first period after release is already a settled one (the osc bench prints how far it lies
+from the next). The whole `.ci/run` on a clean clone with an empty HOME took 23 min 53 s of wall
+time and 2.6 hours of CPU on 8 cores (2026-12-25). drift and the tune runs take the most CPU,
+and the tune runs the longest single simulations; the planted faults rerun their rows at every
+corner (2.6 min for the three of signoff/badro.toml).

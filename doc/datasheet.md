@@ -48,12 +48,12 @@ temperatures at each corner.
 | frequency error after trim | one-shot at 27 C, 1.2 V | | 0.25 | 0.25 | % | extracted core, codes 23, 3, 50 |
 | frequency drift, code kept | 1.08 to 1.32 V, -20 to 85 C | | | 0.61 | % | extracted core (fast, 85 C, 1.08 V) |
 | trim span T(63)/T(0) | | 1.6907 | | | | extracted core |
-| largest trim step | adjacent codes | | | 1.088 | % | extracted core |
+| largest trim step | adjacent codes | | | 1.087 | % | extracted core |
 | duty cycle | | 49.986 | | 50.000 | % | extracted core |
 | duty cycle under mismatch | 30 samples, tt | 49.67 | | 50.30 | % | extracted core |
 | active supply current | code 23 | 0.31 (slow) | 0.385 | 0.93 (fast) | uA | extracted core |
 | power-down current | fast, 1.32 V, 85 C, counter included | | | 6.7 | nA | extracted core |
-| wake-up, pd falling to clk_ok | | 196 (fast) | 247 | 315 (slow) | us | extracted core; tt from `make datasheet` |
+| wake-up, pd falling to clk_ok | | 196 (fast) | 247 | 315 (slow) | us | extracted core |
 | clk edges up to clk_ok | | 8 | 8 | 8 | | extracted core |
 | first period after clk_ok | against the settled period | | | 0.0005 | % | extracted core |
 | cycle jitter, estimate | one period, 1 sigma | 0.094 (fast) | 0.144 | 0.173 (slow) | % | model, from .noise |
