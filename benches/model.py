@@ -179,8 +179,8 @@ def blocks(code):
     vth = found["vth"]
     rth = vth / found["irth"]
     leak = found["held"] + found["idle"]
-    return {"vth": vth, "vbp": found["vbp"], "vbn": found["vbn"], "rth": rth, "ith": vth / rth, "levels": levels, "charge": charge, "iramp": iramp,
-            "plates": found["plates"] / vth, "zero": found["zero"] / vth, "leak": leak}
+    return {"vth": vth, "vbp": found["vbp"], "vbn": found["vbn"], "rth": rth, "levels": levels, "charge": charge,
+            "iramp": iramp, "plates": found["plates"] / vth, "zero": found["zero"] / vth, "leak": leak}
 
 
 # DELAY DECK
@@ -366,7 +366,7 @@ def main():
     code = design.NOMINAL_CODE
     figures = blocks(code)
     delay = simulate("delay", f"BADRO model delay at code {code}", delay_deck(code), ["comp", "latch"])
-    corner = badro.Corner(rth_ohm=figures["rth"], ith_a=figures["ith"], levels_v=figures["levels"],
+    corner = badro.Corner(levels_v=figures["levels"],
                           iramp_a=figures["iramp"], charge_c=figures["charge"], plates_f=figures["plates"],
                           leak_a=figures["leak"], delay_comp_s=delay["comp"], delay_latch_s=delay["latch"])
     model_period = badro.period_s(corner)

@@ -37,9 +37,7 @@ class ModelError(ValueError):
 class Corner:
     """Figures of the blocks at one corner, in SI units."""
 
-    rth_ohm: float                  # threshold resistor, kit rppd and rhigh
-    ith_a: float                    # threshold current
-    levels_v: list                  # ramp voltages, 0 to Vth
+    levels_v: list                  # ramp voltages, 0 to Vth = Rth Ith at the corner
     iramp_a: list                   # mirror output at each level
     charge_c: list                  # charge into the ramp node up to each level, fast ramp
     plates_f: float                 # cap_cmim plates alone at the code: C0 + k Cu
@@ -52,14 +50,6 @@ def _finite(name, *values):
     for value in values:
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{name} is not a number: {value!r}")
-
-
-def threshold_v(rth_ohm, ith_a):
-    """Vth = Rth Ith, in V."""
-    _finite("Rth or Ith", rth_ohm, ith_a)
-    if rth_ohm <= 0 or ith_a <= 0:
-        raise ModelError("Rth and Ith must be positive")
-    return rth_ohm * ith_a
 
 
 def ramp_time_s(levels_v, charge_c, iramp_a):

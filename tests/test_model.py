@@ -13,7 +13,7 @@ LEVELS = [0, 0.075, 0.15, 0.225, 0.3]
 
 
 def corner(**changes):
-    figures = dict(rth_ohm=6e6, ith_a=50e-9, levels_v=LEVELS, iramp_a=[50e-9] * 5,
+    figures = dict(levels_v=LEVELS, iramp_a=[50e-9] * 5,
                    charge_c=[2.5e-12 * level for level in LEVELS], plates_f=2.4e-12, leak_a=0.5e-9,
                    delay_comp_s=0.4e-6, delay_latch_s=1e-9)
     figures.update(changes)
@@ -21,14 +21,6 @@ def corner(**changes):
 
 
 # PERIOD
-
-def test_threshold_is_rth_times_ith():
-    assert badro.threshold_v(6e6, 50e-9) == pytest.approx(0.3, rel=1e-12)
-    with pytest.raises(badro.ModelError):
-        badro.threshold_v(-6e6, 50e-9)
-    with pytest.raises(badro.ModelError):
-        badro.threshold_v(6e6, float("nan"))
-
 
 def test_ramp_time_of_a_linear_cap_and_a_flat_current():
     charge = [2.5e-12 * level for level in LEVELS]

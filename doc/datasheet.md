@@ -121,6 +121,8 @@ reference and mirror (Vth, Rth, Iramp at each ramp level), ramp blocks with thei
 driven to vth at code 23 and at code 0 (C(v), the unit ratio), a ramp held at half of vth and an
 idle side (leakage), and the bias, mirror, ramps, comparators and latch from release to the
 second trip (the delays). It then runs the whole circuit at code 23 and compares the periods.
+The table is from the model bench in the `.ci/run` of 2026-12-25: model from extracted blocks,
+against the extracted core.
 
 | corner | model | whole circuit | error | cap_cmim plates | parasitic C | comparator | leakage | latch |
 |---|---|---|---|---|---|---|---|---|

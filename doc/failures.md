@@ -218,7 +218,10 @@ settled with vth at 0.326 V against 0.308 V in the running circuit at tt, depend
 changes in the deck (a 0 V source on vbp was enough). Fix: the mirror and the comparator take
 vbp through a VCVS and a source that moves the reference's DC point to the level the block
 deck measured in a transient, and the deck checks that vth is within 2% of the running value or
-fails.
+fails. At slow that check then failed: .op found the reference's zero-current state, with vth at
+9 mV, because the start-up stage's node x floats at DC and the first nodesets put it high, which
+turns the start-up off. The nodesets now put x low and y high, and .op finds the running state
+at tt, slow and fast.
 
 ## Cycle jitter estimate 0.14% at tt and 0.17% at slow against the 0.1% stretch goal (first attempt)
 Cause: the estimate from .noise (benches/model.py) is dominated by the noise at vth within the
