@@ -161,7 +161,7 @@ make crossings.
      - chgtol 1e-15 with trtol 1; stop times cut to what each bench needs, the first period
        after release checked to be a settled one, and the period benches stop after the second
        rising edge of clk. reltol 5e-5 against stalls under mismatch costs a quarter more CPU;
-       with the model, logic and flow benches the whole run took 23 min 53 s.
+       with the model, logic and flow benches the whole run took 24 min 56 s.
      - CI's own time, in the README.
    * - D9
      - .ci/run installed with pip into the system Python, which Debian refuses.

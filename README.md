@@ -271,7 +271,7 @@ Time of one run of each bench in the `.ci/run` of 2026-12-25 on 8 cores, from it
 
 The period benches pause at each edge of clk and stop just after the second rising one, since
 the first period after release is already a settled one (the osc bench prints how far it lies
-from the next). The whole `.ci/run` on a clean clone with an empty HOME took 23 min 53 s of wall
-time and 2.6 hours of CPU on 8 cores (2026-12-25). drift and the tune runs take the most CPU,
+from the next). The whole `.ci/run` on a clean clone with an empty HOME took 24 min 56 s of wall
+time and 2.7 hours of CPU on 8 cores (2026-12-25). drift and the tune runs take the most CPU,
 and the tune runs the longest single simulations; the planted faults rerun their rows at every
 corner (2.6 min for the three of signoff/badro.toml).
