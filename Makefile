@@ -33,8 +33,8 @@ $(LAYOUT_ENV)/installed: layout/requirements.txt
 	$(LAYOUT_ENV)/bin/python -m pip install -q -r $<
 	touch $@
 
-build/layout/%.gds: layout/draw_core.py $(LAYOUT_ENV)/installed
-	$(LAYOUT_ENV)/bin/python layout/draw_core.py $* $@
+build/layout/badro_%.gds: layout/draw_%.py layout/drawing.py $(LAYOUT_ENV)/installed
+	$(LAYOUT_ENV)/bin/python layout/draw_$*.py $@
 
 layout-plot: build/layout/badro_bias.gds build/layout/badro_comp.gds
 	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_bias.gds doc/layout_bias.png

@@ -136,7 +136,7 @@ Fix: such a window reports its whole length as the settling time, which fails th
 
 ## Bias layout: a PCell size without its unit drew a device a metre wide
 Cause: the kit's PCells read a bare number as metres, and the drawing ran out of memory. Fix:
-layout/draw_core.py passes every PCell parameter as a string with its unit.
+the drawing scripts pass every PCell parameter as a string with its unit.
 
 ## Bias layout: vbp open between the unit diode and the narrow copies
 Cause: the gate of a 0.15/8 um PMOS lies 30 nm off that of a 0.6/8 um one, so two gate lines
@@ -242,5 +242,5 @@ Cause: signoff builds the two layout faults of signoff/bias.toml in parallel, an
 PCell library writes each preprocessed module to one fixed file in the temp folder and removes
 it after loading. One build found its file already gone (FileNotFoundError on
 via_stack_code_pre.py), and the fault counted as failed to build (`.ci/run`, 2026-12-25). It had
-passed before by the order of the two builds. Fix: layout/draw_core.py gives each run a temp
+passed before by the order of the two builds. Fix: the drawing module gives each run a temp
 folder of its own; three drawings at once then gave the same geometry as one.
