@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/badro.toml
 LAYOUT_ENV := build/layout-venv
-LAYOUT_CELLS := badro_bias badro_comp badro_latch
+LAYOUT_CELLS := badro_bias badro_mirror badro_comp badro_latch
 
 include mk/ctl.mk
 include mk/flow.mk

@@ -4,9 +4,23 @@ BADRO whole circuit at the nominal code: frequency, mirror headroom, vdd_sw droo
 .include code.inc
 
 .save v(vdd) v(clk) v(half) v(xdut.iramp) v(xdut.vth) v(xdut.xmir.nr) v(xdut.xmir.nt) v(xdut.vdd_sw) v(xdut.vbp)
-.save @n.xdut.xmir.xpr.nsg13_lv_pmos[vdss] @n.xdut.xmir.xpt.nsg13_lv_pmos[vdss]
-.save @n.xdut.xmir.xprc.nsg13_lv_pmos[vdss] @n.xdut.xmir.xptc.nsg13_lv_pmos[vdss]
+.save @n.xrpr.nsg13_lv_pmos[vdss] @n.xrpt.nsg13_lv_pmos[vdss]
+.save @n.xrprc.nsg13_lv_pmos[vdss] @n.xrptc.nsg13_lv_pmos[vdss]
 vhalf half 0 {vdd / 2}
+
+* MIRROR REPLICAS
+* An extracted mirror's devices are renumbered, so their Vdsat comes from copies held at the same
+* terminal voltages by ideal sources, which load nothing.
+egu ru_g 0 xdut.vbp 0 1
+egc rc_g 0 xdut.xmir.vcas 0 1
+enr rr_d 0 xdut.xmir.nr 0 1
+ent rt_d 0 xdut.xmir.nt 0 1
+eni ri_d 0 xdut.iramp 0 1
+env rv_d 0 xdut.vth 0 1
+xrpr rr_d ru_g VDD VDD sg13_lv_pmos w=2.2u l=24u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xrpt rt_d ru_g VDD VDD sg13_lv_pmos w=2.2u l=24u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xrprc ri_d rc_g rr_d rr_d sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u
+xrptc rv_d rc_g rt_d rt_d sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 .control
 tran 10n 170u 0 100n
 
@@ -29,10 +43,10 @@ meas tran sru min vsd_ramp_unit from=70u to=170u
 meas tran stu min vsd_th_unit from=70u to=170u
 meas tran src min vsd_ramp_cascode from=70u to=170u
 meas tran stc min vsd_th_cascode from=70u to=170u
-meas tran dru max @n.xdut.xmir.xpr.nsg13_lv_pmos[vdss] from=70u to=170u
-meas tran dtu max @n.xdut.xmir.xpt.nsg13_lv_pmos[vdss] from=70u to=170u
-meas tran drc max @n.xdut.xmir.xprc.nsg13_lv_pmos[vdss] from=70u to=170u
-meas tran dtc max @n.xdut.xmir.xptc.nsg13_lv_pmos[vdss] from=70u to=170u
+meas tran dru max @n.xrpr.nsg13_lv_pmos[vdss] from=70u to=170u
+meas tran dtu max @n.xrpt.nsg13_lv_pmos[vdss] from=70u to=170u
+meas tran drc max @n.xrprc.nsg13_lv_pmos[vdss] from=70u to=170u
+meas tran dtc max @n.xrptc.nsg13_lv_pmos[vdss] from=70u to=170u
 let margin = vector(4)
 let margin[0] = sru - dru
 let margin[1] = stu - dtu
