@@ -65,8 +65,8 @@ cw_ok    bias_ok 0 5f
 * A is measured; its vbp and pd pins pass through meters for the power-down leakage.
 vmb vbp vbpa 0
 vmp pd pda 0
-xdut VDD 0 pda vbpa rampa vth sa badro_comp
-xcb  VDB 0 pd vbp rampb vth sb badro_comp
+xdut VDD 0 pda dis_a vbpa rampa vth sa badro_comp
+xcb  VDB 0 pd dis_b vbp rampb vth sb badro_comp
 
 .save v(rampa) v(rampb) v(vth) v(vbp) v(sa) v(sb) v(pd) v(bias_ok) v(done) v(VDD) i(vdd) i(vmb) i(vmp)
 .tran 2n 200u 0 100n

@@ -7,7 +7,7 @@ badro_comp input offset at the corner's own bias and threshold
 .param t_pd=3u tsw=20u
 
 * SUPPLIES
-* The comparator has a supply of its own; pd and hold come through kit buffers.
+* The comparator has a supply of its own; pd, hold and idle come through kit buffers.
 vdd  VDD 0 pwl(0 0 1u {vdd})
 vdc  VDC 0 pwl(0 0 1u {vdd})
 vdrv DRV 0 pwl(0 0 1u {vdd})
@@ -15,6 +15,7 @@ vpdin pdin 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd + 1n} 0)
 xbpd pd pdin DRV 0 sg13g2_buf_1
 vhin hin 0 0
 xbh hold hin DRV 0 sg13g2_buf_1
+xbi idle hin DRV 0 sg13g2_buf_1
 
 * BIAS AND THRESHOLD
 * As in benches/mirror.sp: the ramp node is held at the threshold, the moment of a trip.
@@ -32,7 +33,7 @@ vsweep inp inn pwl(0 -100m {tsw - 10u} -100m {tsw - 9u} -10m {tsw} -10m {tsw + 2
 
 * COMPARATOR UNDER TEST
 * Its load is a latch input.
-xdut VDC 0 pd vbp inp inn out badro_comp
+xdut VDC 0 pd idle vbp inp inn out badro_comp
 cl out 0 5f
 
 .save v(VDD) v(inp) v(inn) v(out)

@@ -39,8 +39,8 @@ xbias  VDD 0 pd vbp bias_ok badro_bias
 xmir   VDD 0 pd hold vbp iramp vth badro_mirror
 xrampa VDD 0 iramp rampa dis_a trim0 trim1 trim2 trim3 trim4 trim5 badro_ramp
 xrampb VDD 0 iramp rampb dis_b trim0 trim1 trim2 trim3 trim4 trim5 badro_ramp
-xcompa VDD 0 pd vbp rampa vth sa badro_comp
-xcompb VDD 0 pd vbp rampb vth sb badro_comp
+xcompa VDD 0 pd dis_a vbp rampa vth sa badro_comp
+xcompb VDD 0 pd dis_b vbp rampb vth sb badro_comp
 
 * LOADS
 * The macro's wire estimates, and the latch inputs on the comparator outputs

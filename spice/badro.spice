@@ -5,8 +5,8 @@ xbias  VDD VSS pd vbp bias_ok badro_bias
 xmir   VDD VSS pd rst vbp iramp vth badro_mirror
 xrampa VDD VSS iramp rampa dis_a trim0 trim1 trim2 trim3 trim4 trim5 badro_ramp
 xrampb VDD VSS iramp rampb dis_b trim0 trim1 trim2 trim3 trim4 trim5 badro_ramp
-xcompa VDD VSS pd vbp rampa vth sa badro_comp
-xcompb VDD VSS pd vbp rampb vth sb badro_comp
+xcompa VDD VSS pd dis_a vbp rampa vth sa badro_comp
+xcompb VDD VSS pd dis_b vbp rampb vth sb badro_comp
 xlatch VDD VSS vdd_sw pd bias_ok sa sb dis_a dis_b clk rst ctl_clk ok_raw clk_ok badro_latch
 xctl   vdd_sw VSS ctl_clk rst ok_raw badro_ctl
 
