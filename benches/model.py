@@ -17,6 +17,7 @@ FRACTIONS = [0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 1]
 SETTLE_US = 50      # bias, vbp and vth settled at every corner (startup is at most 8 us)
 FAST_US = 3         # fast ramp: capacitance, with little time to leak
 HOLD_US = 15        # ramp held at half of vth: its leakage over a half period
+WAKE_US = 3         # a comparator waking after HOLD_US idle, on a ramp held at 0 V
 STAIR_US = 1        # mirror output held at each level
 
 # COMMON PARTS
@@ -48,7 +49,7 @@ def driven_ramp(name, fraction, trim):
 vq{name} n{name}d n{name} 0
 b{name}i n{name}i 0 v=v(n{name})
 xr{name} VDD 0 n{name}i n{name} dison {pins(trim)} badro_ramp
-xc{name} VDD 0 pd vbp n{name} vthc o{name} badro_comp
+xc{name} VDD 0 pd dison vbp n{name} vthc o{name} badro_comp
 cw{name} n{name} 0 10f
 co{name} o{name} 0 5f"""
 
@@ -141,7 +142,7 @@ vfs fs 0 pwl(0 0 {settle}u 0 {settle + fast}u 0.5)
 vqi nsi ni 0
 xri VDD 0 ni nidle disoff {pins("tr")} badro_ramp
 
-.save v(nf) v(vth) v(vbp) v(xbias.vbn) i(vqf) i(vqz) i(vqp) i(vqs) i(vqi) i(vmi) i(vrs)
+.save v(nf) v(vth) v(vbp) v(xbias.vbn) v(xmir.vcas) i(vqf) i(vqz) i(vqp) i(vqs) i(vqi) i(vmi) i(vrs)
 .control
 tran 10n {stop:.6g}u 0 50n
 {chr(10).join(measures)}
@@ -149,6 +150,7 @@ meas tran vth_v avg v(vth) from={settle - 2}u to={settle}u
 meas tran irs avg i(vrs) from={settle - 2}u to={settle}u
 meas tran vbp_v avg v(vbp) from={settle - 2}u to={settle}u
 meas tran vbn_v avg v(xbias.vbn) from={settle - 2}u to={settle}u
+meas tran vcas_v avg v(xmir.vcas) from={settle - 2}u to={settle}u
 meas tran qp integ i(vqp) from={settle}u to={settle + fast}u
 meas tran qz integ i(vqz) from={settle}u to={settle + fast}u
 meas tran qs avg i(vqs) from={settle + 2 * fast}u to={settle + hold}u
@@ -157,6 +159,7 @@ echo "vth = $&vth_v"
 echo "irth = $&irs"
 echo "vbp = $&vbp_v"
 echo "vbn = $&vbn_v"
+echo "vcas = $&vcas_v"
 echo "plates = $&qp"
 echo "zero = $&qz"
 echo "held = $&qs"
@@ -166,7 +169,7 @@ echo "idle = $&qi"
 
 
 def blocks(code):
-    names = ["vth", "irth", "vbp", "vbn", "plates", "zero", "held", "idle"]
+    names = ["vth", "irth", "vbp", "vbn", "vcas", "plates", "zero", "held", "idle"]
     for index in range(len(FRACTIONS)):
         names += [f"level{index}", f"charge{index}", f"iramp{index}"]
     found = simulate("blocks", f"BADRO model blocks at code {code}", blocks_deck(code), names)
@@ -179,8 +182,38 @@ def blocks(code):
     vth = found["vth"]
     rth = vth / found["irth"]
     leak = found["held"] + found["idle"]
-    return {"vth": vth, "vbp": found["vbp"], "vbn": found["vbn"], "rth": rth, "levels": levels, "charge": charge,
+    return {"vth": vth, "vbp": found["vbp"], "vbn": found["vbn"], "vcas": found["vcas"], "rth": rth, "levels": levels, "charge": charge,
             "iramp": iramp, "plates": found["plates"] / vth, "zero": found["zero"] / vth, "leak": leak}
+
+
+# WAKE DECK
+# A comparator that has slept for a half period wakes with its plus input held at 0 V by a meter,
+# which takes the charge that its rising tail couples into a ramp as the ramp starts. It runs
+# apart from the blocks deck, because its sleep and wake move vbp and so vth.
+def wake_deck():
+    settle, hold = SETTLE_US, HOLD_US
+    return f"""{SUPPLIES}
+xbias VDD 0 pd vbp bias_ok badro_bias
+vhin hin 0 0
+xbh hold hin DRV 0 sg13g2_buf_1
+xmir VDD 0 pd hold vbp im vth badro_mirror
+cok bias_ok 0 5f
+cw_vbp vbp 0 30f
+cw_vth vth 0 20f
+vmi im 0 0
+vwk wkin 0 pwl(0 0 {settle}u 0 {settle + 0.001}u {{vdd}} {settle + hold}u {{vdd}} {settle + hold + 0.001}u 0)
+xbwk idle wkin DRV 0 sg13g2_buf_1
+vqw nw 0 0
+xcw VDD 0 pd idle vbp nw vth ow badro_comp
+cow ow 0 5f
+
+.save i(vqw)
+.control
+tran 10n {settle + hold + WAKE_US + 0.5:.6g}u 0 50n
+meas tran qw integ i(vqw) from={settle + hold}u to={settle + hold + WAKE_US}u
+echo "wake = $&qw"
+.endc
+"""
 
 
 # DELAY DECK
@@ -197,8 +230,8 @@ xbias VDD 0 pd vbp bias_ok badro_bias
 xmir  VDD 0 pd rst vbp iramp vth badro_mirror
 xra   VDD 0 iramp rampa dis_a {pins("trim")} badro_ramp
 xrb   VDD 0 iramp rampb dis_b {pins("trim")} badro_ramp
-xca   VDD 0 pd vbp rampa vth sa badro_comp
-xcb   VDD 0 pd vbp rampb vth sb badro_comp
+xca   VDD 0 pd dis_a vbp rampa vth sa badro_comp
+xcb   VDD 0 pd dis_b vbp rampb vth sb badro_comp
 xlat  VDD 0 vdd_sw pd bias_ok sa sb dis_a dis_b clk rst ctl_clk ok_raw clk_ok badro_latch
 cclk  clk 0 50f
 cokf  clk_ok 0 50f
@@ -242,18 +275,23 @@ echo "latch = $&latch"
 
 
 # NOISE DECK
-# .noise at the operating point just before a crossing. The mirror and the comparator take vbp
-# at its running level: through a VCVS and a source that moves the reference's DC point to it,
-# because .op can settle the reference in another state. Its nodes are set near the running
+# .noise at the operating point just before a crossing. The mirror and the comparator take vbq,
+# a source at vbp's running level, because .op can settle the reference in another state. In the
+# noisy run the reference's noise reaches vbq through a 1 F cap, and the source holds vbq's DC
+# level through a 1 MH choke: both pass every frequency of the spectrum. Coupled at DC, as
+# through a VCVS, the reference made the .op fail at slow, and its transient stand-in left the
+# cascodes off. Its nodes are set near the running
 # ones, with the start-up stage on: x floats at DC, and with x high the reference's
-# zero-current state is a solution too (it was, at slow). Or, for the quiet
+# zero-current state is a solution too (it was, at slow). vcas is set too: its 5 nA sink
+# charges 0.2 pF, and the transient that stands in for a failed .op ended with the cascodes still
+# off at slow, vth at 48 mV. Or, for the quiet
 # run, from a source alone, which leaves out the reference's noise. That noise moves Ith and
 # Iramp together and cancels in their ratio below about 1/t_ramp. The mirror's ramp output is held at half of vth through a
 # meter whose current a CCVS turns into a voltage, and one comparator's plus input is set to the
 # level where o1 balances dm. Three spectra are written: the noise at vth, the noise at o1
 # referred to the plus input (the threshold's noise through the minus input included), and the
 # ramp current's, 1 V for 1 uA.
-def noise_deck(vth, vbp, vbn, balance=None):
+def noise_deck(vth, vbp, vbn, vcas, balance=None):
     """The quiet run finds the comparator's balance and writes all three spectra; the noisy run,
     given that balance, writes the threshold's alone."""
     quiet = balance is None
@@ -269,11 +307,8 @@ alter vin dc = $&vbal
 set balance = $&vbal
 op"""
     else:
-        source = "ebq vbe 0 vbp 0 1\nvbq vbq vbe dc 0"
-        steps = f"""op
-let shift = {vbp:.6g} - v(vbp)
-alter vbq dc = $&shift
-alter vin dc = {balance:.6g}
+        source = f"vbs vbs 0 dc {vbp:.6g}\nlbq vbs vbq 1e6\ncbq vbp vbq 1"
+        steps = f"""alter vin dc = {balance:.6g}
 op
 set balance = {balance:.6g}"""
     spectra = f"""noise v(vth) vin dec 20 10 100meg
@@ -292,7 +327,7 @@ wrdata {prefix}_ramp.dat onoise_spectrum"""
 vdrv DRV 0 {{vdd}}
 vpdin pdin 0 0
 .nodeset v(vbp)={vbp:.6g} v(xbias.vbn)={vbn:.6g} v(xbias.x)=0 v(xbias.y)={vdd} v(xbias.cok)={vdd}
-+ v(xbias.n1)=0 v(xbias.n2)={vdd} v(bias_ok)={vdd}
++ v(xmir.vcas)={vcas:.6g} v(xbias.n1)=0 v(xbias.n2)={vdd} v(bias_ok)={vdd}
 xbpd pd pdin DRV 0 sg13g2_buf_1
 xbias VDD 0 pd vbp bias_ok badro_bias
 vhin hin 0 0
@@ -306,7 +341,7 @@ vmi im imx 0
 vhalf imx 0 {vth / 2:.6g}
 hmi hn 0 vmi 1e6
 vin inp 0 dc {vth:.6g} ac 1
-xc VDD 0 pd vbq inp vth out badro_comp
+xc VDD 0 pd hold vbq inp vth out badro_comp
 cout out 0 5f
 
 .control
@@ -342,10 +377,10 @@ def read_spectrum(path, name):
     return frequency, density
 
 
-def noise(vth, vbp, vbn, balance=None):
+def noise(vth, vbp, vbn, vcas, balance=None):
     """Power densities from a noise deck (V^2/Hz, A^2/Hz) and the comparator's balance, in V."""
     prefix = "quiet" if balance is None else "noisy"
-    found = simulate(f"noise_{prefix}", f"BADRO model noise, {prefix} reference", noise_deck(vth, vbp, vbn, balance),
+    found = simulate(f"noise_{prefix}", f"BADRO model noise, {prefix} reference", noise_deck(vth, vbp, vbn, vcas, balance),
                      ["vth_op", "vbal"])
     if abs(found["vth_op"] / vth - 1) > 0.02:
         raise SimulationError(f"the {prefix} noise deck's operating point has vth {found['vth_op']:.4g} V, "
@@ -366,15 +401,17 @@ def main():
     code = design.NOMINAL_CODE
     figures = blocks(code)
     delay = simulate("delay", f"BADRO model delay at code {code}", delay_deck(code), ["comp", "latch"])
+    wake = simulate("wake", "BADRO model comparator wake", wake_deck(), ["wake"])
     corner = badro.Corner(levels_v=figures["levels"],
                           iramp_a=figures["iramp"], charge_c=figures["charge"], plates_f=figures["plates"],
-                          leak_a=figures["leak"], delay_comp_s=delay["comp"], delay_latch_s=delay["latch"])
+                          leak_a=figures["leak"], delay_comp_s=delay["comp"], delay_latch_s=delay["latch"],
+                          wake_c=wake["wake"])
     model_period = badro.period_s(corner)
     circuit_period = period("circuit", code)
 
     # JITTER ESTIMATE
-    quiet = noise(figures["vth"], figures["vbp"], figures["vbn"])
-    noisy = noise(figures["vth"], figures["vbp"], figures["vbn"], balance=quiet["balance"])
+    quiet = noise(figures["vth"], figures["vbp"], figures["vbn"], figures["vcas"])
+    noisy = noise(figures["vth"], figures["vbp"], figures["vbn"], figures["vcas"], balance=quiet["balance"])
     ramp = badro.ramp_time_s(corner.levels_v, corner.charge_c, corner.iramp_a)
     capacitance = badro.capacitance_f(corner.levels_v, corner.charge_c)
     decision = badro.decision_noise_v(quiet["frequency"], quiet["comparator"], noisy["threshold"],
@@ -387,6 +424,7 @@ def main():
     print(f"iramp_na = {figures['iramp'][-1] * 1e9:.5g}")
     print(f"cap_pf = {badro.capacitance_f(figures['levels'], figures['charge']) * 1e12:.5g}")
     print(f"leak_pa = {figures['leak'] * 1e12:.4g}")
+    print(f"wake_fc = {wake['wake'] * 1e15:.4g}")
     print(f"td_comp_us = {delay['comp'] * 1e6:.4g}")
     print(f"td_latch_ns = {delay['latch'] * 1e9:.4g}")
     unit = (badro.capacitance_f(figures["levels"], figures["charge"]) - figures["zero"]) / code

@@ -3,7 +3,7 @@
 Each half period is one ramp from the discharged cap to the threshold, plus the comparator and
 latch delay that hands the current to the other cap:
 
-    T = 2 (t_ramp + t_leak + td_comp + td_latch)
+    T = 2 (t_ramp + t_leak - t_wake + td_comp + td_latch)
     t_ramp = integral from 0 to Vth of C(v) dv / Iramp(v),   Vth = Rth Ith
 
 with each delay the mean of sides A and B.
@@ -13,7 +13,9 @@ plates, the comparator's input), Iramp(v) the mirror's output at the ramp voltag
 that the discharge stack, the off trim plates and the idle side's steering leak over a ramp
 lengthens it by t_leak = t_ramp Ileak / Iramp. The charge on the shared iramp net at a swap does
 not enter: it is charged to Vth by one ramp and handed on to the next, which then starts that
-much higher but must also charge it again.
+much higher but must also charge it again. A comparator sleeps while its ramp is discharged; as
+it wakes, its tail rises and couples a charge Q_wake into the ramp through the input pair's gate,
+so the ramp starts ahead by t_wake = Q_wake / Iramp(0).
 
 Cycle jitter is an estimate from .noise, never a transient result: the noise at the crossing
 (the threshold, the ramp's integrated current noise and the comparator's input-referred noise)
@@ -44,6 +46,7 @@ class Corner:
     leak_a: float                   # ramp node and idle side, mean over a ramp
     delay_comp_s: float             # ramp crossing to comparator output, mean of A and B
     delay_latch_s: float            # comparator output to the other side's dis falling, mean
+    wake_c: float                   # charge that a waking comparator couples into its ramp
 
 
 def _finite(name, *values):
@@ -78,19 +81,28 @@ def leak_time_s(ramp_s, leak_a, iramp_a):
     return ramp_s * leak_a / (iramp_a - leak_a)
 
 
+def wake_time_s(wake_c, iramp_a):
+    """t_wake = Q_wake / Iramp(0): the ramp time that the waking comparator's charge saves, in s."""
+    _finite("wake charge or current", wake_c, iramp_a)
+    if iramp_a <= 0:
+        raise ModelError("the ramp current must be positive")
+    return wake_c / iramp_a
+
+
 def period_s(corner):
-    """T = 2 (t_ramp + t_leak + td_comp + td_latch), in s."""
+    """T = 2 (t_ramp + t_leak - t_wake + td_comp + td_latch), in s."""
     ramp = ramp_time_s(corner.levels_v, corner.charge_c, corner.iramp_a)
     leak = leak_time_s(ramp, corner.leak_a, float(np.mean(corner.iramp_a)))
+    wake = wake_time_s(corner.wake_c, corner.iramp_a[0])
     _finite("delay", corner.delay_comp_s, corner.delay_latch_s)
-    return 2 * (ramp + leak + corner.delay_comp_s + corner.delay_latch_s)
+    return 2 * (ramp + leak - wake + corner.delay_comp_s + corner.delay_latch_s)
 
 
 def terms_s(corner):
     """The period split into its terms, each in s, summing to period_s.
 
     rc: C(k) Rth Ith / Iramp(Vth), the ideal ramp. mirror: what the mirror's output conductance
-    and C(v) add over the ramp. leak, comparator, latch: as in period_s. parasitic: the part of
+    and C(v) add over the ramp. leak, wake (negative), comparator, latch: as in period_s. parasitic: the part of
     rc that is not the cap_cmim plates (switches, array wiring, comparator input).
     """
     vth = corner.levels_v[-1]
@@ -103,6 +115,7 @@ def terms_s(corner):
             "parasitic": 2 * (ideal - plates),
             "mirror": 2 * (ramp - ideal),
             "leak": 2 * leak,
+            "wake": -2 * wake_time_s(corner.wake_c, corner.iramp_a[0]),
             "comparator": 2 * corner.delay_comp_s,
             "latch": 2 * corner.delay_latch_s}
 

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-TERMS = ["plates", "parasitic", "comparator", "leak", "mirror", "latch"]
+TERMS = ["plates", "parasitic", "comparator", "leak", "wake", "mirror", "latch"]
 LINE = re.compile(r"^([a-z_]+) = ([-+0-9.eE]+)$")
 
 
@@ -48,12 +48,12 @@ def main(runs, picture):
         values = [figures[corner][f"share_{term}_pct"] for term in TERMS[1:]]
         positions = [term + (index - 1) * width for term in range(len(values))]
         right.bar(positions, values, width, label=f"{corner}: model within {figures[corner]['period_err_pct']:.2f}%")
-    right.set_xticks(range(len(TERMS) - 1), ["parasitic\nC", "comparator", "leakage", "mirror\nslope", "latch"],
+    right.set_xticks(range(len(TERMS) - 1), ["parasitic\nC", "comparator", "leakage", "comparator\nwake", "mirror\nslope", "latch"],
                      fontsize=8)
     right.set_ylabel("share of the period (%)")
     right.axhline(0, color="black", linewidth=0.5)
     right.legend(fontsize=7)
-    figure.suptitle("BADRO period model terms at code 23 (benches/model.py, bias and comparators extracted)",
+    figure.suptitle("BADRO period model terms at the nominal code (benches/model.py, analog blocks extracted)",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(picture)

@@ -15,7 +15,7 @@ LEVELS = [0, 0.075, 0.15, 0.225, 0.3]
 def corner(**changes):
     figures = dict(levels_v=LEVELS, iramp_a=[50e-9] * 5,
                    charge_c=[2.5e-12 * level for level in LEVELS], plates_f=2.4e-12, leak_a=0.5e-9,
-                   delay_comp_s=0.4e-6, delay_latch_s=1e-9)
+                   delay_comp_s=0.4e-6, delay_latch_s=1e-9, wake_c=25e-15)
     figures.update(changes)
     return badro.Corner(**figures)
 
@@ -52,9 +52,18 @@ def test_leak_time_makes_up_the_lost_charge():
         badro.leak_time_s(15e-6, 60e-9, 50e-9)
 
 
+def test_wake_time_is_the_charge_at_the_ramp_current():
+    assert badro.wake_time_s(25e-15, 50e-9) == pytest.approx(0.5e-6, rel=1e-12)
+    for charge, current in ((25e-15, 0), (25e-15, -50e-9), (float("nan"), 50e-9), (None, 50e-9)):
+        with pytest.raises(badro.ModelError):
+            badro.wake_time_s(charge, current)
+
+
 def test_period_of_a_known_corner():
     leak = 15e-6 * 0.5 / 49.5
-    assert badro.period_s(corner()) == pytest.approx(2 * (15e-6 + leak + 0.4e-6 + 1e-9), rel=1e-9)
+    assert badro.period_s(corner()) == pytest.approx(2 * (15e-6 + leak - 0.5e-6 + 0.4e-6 + 1e-9), rel=1e-9)
+    # the wake charge shortens the period, it never lengthens it
+    assert badro.period_s(corner(wake_c=0)) - badro.period_s(corner()) == pytest.approx(1e-6, rel=1e-9)
 
 
 def test_terms_add_up_to_the_period():
@@ -63,6 +72,7 @@ def test_terms_add_up_to_the_period():
     assert terms["plates"] == pytest.approx(2 * 2.4e-12 * 0.3 / 50e-9, rel=1e-9)
     assert terms["parasitic"] == pytest.approx(2 * 0.1e-12 * 0.3 / 50e-9, rel=1e-9)
     assert terms["comparator"] == pytest.approx(0.8e-6)
+    assert terms["wake"] == pytest.approx(-1e-6)
 
 
 def test_period_error_in_both_orders():
