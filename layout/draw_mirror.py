@@ -35,6 +35,7 @@ HOLD = [("xnh2", "nmos", 0.3, 0.13, "VSS", "hold", "nh"),
 XPTC = ("xptc", "pmos", 9.6, 1, "vth", "vcas", "nt")
 XPRC = ("xprc", "pmos", 9.6, 1, "iramp", "vcas", "nr")
 XPCD = ("xpcd", "pmos", 0.3, 78, "vcas", "vcas", "ncd", "left")
+FILTER = 14.1  # side of the cap_cmim on vth
 XPCS = ("xpcs", "pmos", 0.6, 1, "ncd", "pd", "VDD")
 
 # THRESHOLD RESISTOR
@@ -163,6 +164,11 @@ def draw_mirror(library, kit):
         block.via1("VSS", head.xc, head.yc)
     block.via1("VSS", tail[1][0].xc, bottom.yc)
     block.via1("vth", vth_x, ends[0][1].yc)
+
+    # FILTER CAP ON VTH
+    # over the rppd field, its bottom plate on the left shield, so vth stays between the shields
+    block.mim(xptc_x + 1.5, top_y - FILTER - 2.0, FILTER, "vth", "VSS", vth_x, shields[0], corner="left")
+    block.tracks[("VSS", snap(shields[1]))].append(min(block.tracks[("vth", snap(vth_x))]) - 0.6)
 
     # CASCODES, EACH IN A WELL OF ITS OWN
     hold = block.column(xprc_x, start, HOLD)
