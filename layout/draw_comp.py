@@ -17,7 +17,7 @@ COMP_RIGHT = ["y1", None, "y2", None, "out", "s3", "en", "pd", "pdb", "VSS", "VD
 BIAS_N = [("xfu", "nmos", 0.3, 0.13, "fm", "pdb", "VSS"),
           ("xft", "nmos", 0.3, 0.13, "fm", "pdb", "ft"),
           ("xq3s", "nmos", 0.3, 0.13, "n3q", "pdb", "ft"),
-          ("xq3", "nmos", 1, 16, "n3q", "vbn", "vbl"),
+          ("xq3", "nmos", 2, 16, "n3q", "vbn", "vbl"),
           ("xq9s", "nmos", 0.3, 0.13, "n9q", "pdb", "ft"),
           ("xq9", "nmos", 0.3, 0.8, "n9q", "vbn", "vbq"),
           ("xq2", "nmos", 1, 0.4, "vbn", "vbn", "ft"),
@@ -27,12 +27,9 @@ XQ1 = [("xq1d", "pmos", 0.15, 16, "VDD", "vbp", "q1c"),
        ("xq1c", "pmos", 0.15, 16, "q1b", "vbp", "q1c"),
        ("xq1b", "pmos", 0.15, 16, "q1b", "vbp", "q1a"),
        ("xq1a", "pmos", 0.15, 16, "vbn", "vbp", "q1a")]
-# xpu's 46 fingers in five combs; xts in two fingers, so both its ends reach the left channel
+# xpu's 20 fingers in two combs; xts in two fingers, so both its ends reach the left channel
 TAIL = [("xpu0", "pmos", 3.0, 1, "ht", "vbl", "tail", "right", 10),
-        ("xpu1", "pmos", 2.7, 1, "ht", "vbl", "tail", "right", 9),
-        ("xpu2", "pmos", 2.7, 1, "ht", "vbl", "tail", "right", 9),
-        ("xpu3", "pmos", 2.7, 1, "ht", "vbl", "tail", "right", 9),
-        ("xpu4", "pmos", 2.7, 1, "ht", "vbl", "tail", "right", 9),
+        ("xpu1", "pmos", 3.0, 1, "ht", "vbl", "tail", "right", 10),
         ("xts", "pmos", 2, 0.5, "hv", "idle", "ht", "right", 2)]
 HEADER = [("xph", "pmos", 3, 1, "hv", "pd", "VDD"),
           ("xq4", "pmos", 0.3, 2, "hv", "vbl", "vbl"),
@@ -73,9 +70,9 @@ STAGE_N = [("xn3s", "nmos", 0.3, 0.13, "n3s", "en", "n3t"),
            ("xn3", "nmos", 0.3, 0.8, "n3s", "o1", "o2", "left")]
 STAGE_P = [("xpf", "pmos", 0.15, 1, "o1", "y2", "af"),
            *((f"xp4{unit}", "pmos", 0.3, 2, "VDD", "vbq", "o2") for unit in "abc")]
-LIMITERS = [*((f"xpfl{unit}", "pmos", 0.3, 2, "hv", "vbl", "af") for unit in "abc"),
-            *((f"xl1{unit}", "pmos", 1, 0.5, "hv", "vbl", "a1") for unit in "abcdef"),
-            *((f"xl2{unit}", "pmos", 1, 0.5, "VDD", "vbl", "a2") for unit in "abc"),
+LIMITERS = [*((f"xpfl{unit}", "pmos", 0.3, 2, "hv", "vbl", "af") for unit in "ab"),
+            *((f"xl1{unit}", "pmos", 1, 0.5, "hv", "vbl", "a1") for unit in "abc"),
+            *((f"xl2{unit}", "pmos", 1, 0.5, "VDD", "vbl", "a2") for unit in "ab"),
             ("xle", "pmos", 0.3, 2, "hv", "vbl", "en")]
 # output chain: each inverter's NMOS and PMOS meet at the well edge; the power-down inverter's
 # PMOS sit above a well tie

@@ -21,7 +21,7 @@ xq1b q1a vbp q1b VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=
 xq1c q1b vbp q1c VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xq1d q1c vbp VDD VDD sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xq2 vbn vbn ft VSS sg13_lv_nmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; short diode, gm/ID 30
-xq3 vbl vbn n3q VSS sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; long copy: 1.9 / 2.9 / 3.2 nA
+xq3 vbl vbn n3q VSS sg13_lv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; long copy: 3.8 / 5.8 / 6.4 nA
 xq4 vbl vbl hv VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u             ; vbl diode, IC 0.06
 xq9 vbq vbn n9q VSS sg13_lv_nmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u          ; 1.7 / 0.5 / 9.7 nA for the second-stage load
 xq10 vbq vbq hv VDD sg13_lv_pmos w=0.15u l=8u as=0.051p ad=0.051p ps=0.98u pd=0.98u           ; vbq diode
@@ -34,16 +34,19 @@ xph hv pd VDD VDD sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u    
 * The delay rests on the mirror pole at dm (the load's gate over its gm) and on o1, so the tail
 * is about twice what the stage-delay table asks at 0.3 us; idle cuts it between the ramps. The
 * tail is the local line's copy alone: a copy of vbp here, with its source switched, kicked vbp
-* by 9 mV at every swap.
+* by 9 mV at every swap. xpu's fingers are 0.3 um wide, as wide as the vbl diode xq4, so their
+* narrow-width thresholds move together: wider fingers took the tail from 146 to 98 nA at fast.
+* Each drawn finger is a device that ngspice evaluates at every step, so the line carries twice
+* the current into half the fingers.
 xts ht idle hv VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; tail switch
-xpu tail vbl ht VDD sg13_lv_pmos w=13.8u l=1u ng=46 as=2.6p ad=2.6p ps=29.5u pd=29.5u         ; IC 0.06, Vdsat 0.1 V
+xpu tail vbl ht VDD sg13_lv_pmos w=6u l=1u ng=20 as=1.14p ad=1.14p ps=13u pd=13u               ; IC 0.1, Vdsat 0.1 V
 
 * SOURCES ON THE LOCAL LINES
 * They conduct only during an edge or while out is high
 xp4 o2 vbq VDD VDD sg13_lv_pmos w=0.9u l=2u ng=3 as=0.171p ad=0.171p ps=2.2u pd=2.2u          ; second-stage load, 24 x xq10: 40 nA at tt
-xpfl af vbl hv VDD sg13_lv_pmos w=0.9u l=2u ng=3 as=0.171p ad=0.171p ps=2.2u pd=2.2u          ; hold limit, 3 x xq4
-xl1 a1 vbl hv VDD sg13_lv_pmos w=6u l=0.5u ng=6 as=1.14p ad=1.14p ps=13u pd=13u               ; s1 limit, about 75 x xq4
-xl2 a2 vbl VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=0.57p ad=0.57p ps=7u pd=7u                ; s2 limit, about 37 x xq4
+xpfl af vbl hv VDD sg13_lv_pmos w=0.6u l=2u ng=2 as=0.114p ad=0.114p ps=1.4u pd=1.4u          ; hold limit, 2 x xq4
+xl1 a1 vbl hv VDD sg13_lv_pmos w=3u l=0.5u ng=3 as=0.57p ad=0.57p ps=7u pd=7u                 ; s1 limit, about 37 x xq4
+xl2 a2 vbl VDD VDD sg13_lv_pmos w=2u l=0.5u ng=2 as=0.38p ad=0.38p ps=4.4u pd=4.4u            ; s2 limit, about 25 x xq4
 xle en vbl hv VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u              ; pulls en up while running
 
 * INPUT PAIR
