@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/badro.toml
 LAYOUT_ENV := build/layout-venv
-LAYOUT_CELLS := badro_bias badro_mirror badro_comp badro_latch
+LAYOUT_CELLS := badro_bias badro_mirror badro_ramp badro_comp badro_latch
 
 include mk/ctl.mk
 include mk/flow.mk
@@ -36,6 +36,9 @@ $(LAYOUT_ENV)/installed: layout/requirements.txt
 build/layout/badro_%.gds: layout/draw_%.py layout/drawing.py $(LAYOUT_ENV)/installed
 	$(LAYOUT_ENV)/bin/python layout/draw_$*.py $@
 
+# The ramp takes its sizes from the script that types out its netlist.
+build/layout/badro_ramp.gds: scripts/gen_ramp.py
+
 layout-plot: build/layout/badro_bias.gds build/layout/badro_comp.gds
 	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_bias.gds doc/layout_bias.png
 	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_comp.gds doc/layout_comp.png 900 720
@@ -50,14 +53,14 @@ test: netlists
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # The whole circuit at typical: frequency, supply current and a waveform plot.
-typical: netlists
+typical: netlists layout
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(SIGNOFF) sim $(CONFIG) current --corner tt
 	$(SIGNOFF) sim $(CONFIG) wave --corner tt
 	$(PYTHON) scripts/plot_wave.py build/signoff/badro.sim.wave/spec/wave/tt/wave.dat doc/waveform.png
 
 # Outside CI: each block's shortest bench at the crossing corners (doc/crossings.md), and the
-# one-shot trim at slow under 10 fixed-seed mismatch samples (README).
+# one-shot trim at slow and fast under 30 fixed-seed mismatch samples (README).
 CROSSINGS := ss_cold_lo,ss_cold_hi,ff_hot_lo,ss_passive_best,ff_passive_worst,sf_cold_lo,sf_hot_lo,fs_cold_lo,fs_hot_lo
 
 CROSSING_BENCHES ?= startup mirror ramp comp osc
@@ -67,12 +70,13 @@ crossings: netlists layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out $(CROSSING_OUT)
 
 trim-mismatch: netlists layout
-	$(SIGNOFF) sim benches/trim_mismatch.toml trim --corner slow -j 3 --out build/trim-mismatch
+	$(SIGNOFF) sim benches/trim_mismatch.toml trim --corner slow,fast -j 3 --out build/trim-mismatch
+
+SIGNOFF_CELLS := bias mirror ramp comp latch
 
 signoff: netlists layout
 	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/bias.toml
-	$(SIGNOFF) run signoff/comp.toml
+	for cell in $(SIGNOFF_CELLS); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
 
 clean:
 	rm -rf build

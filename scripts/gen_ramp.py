@@ -5,8 +5,17 @@ import sys
 UNIT_SIDE_UM = 3.83        # cap_cmim 3.83 x 3.83 um: 22 fF
 MAIN_SIDE_UM = 35.6        # cap_cmim 35.6 x 35.6 um: 1.90 pF; 32.768 kHz at code 24, typical
 BITS = 6
-SWITCH_UNIT_W_UM = 0.3     # sg13_hv_nmos minimum width, bit 0
+GROUP = 4                  # units strapped over one switch
+SWITCH_W_UM = 0.3          # sg13_hv_nmos width for each unit of a group
 SWITCH_L_UM = 0.45         # sg13_hv_nmos minimum length
+
+# name, drain, gate, source, bulk, model, W, L (um), note
+STEERING = [("xpinv", "charge", "dis", "VDD", "VDD", "sg13_lv_pmos", 0.3, 0.5, "L 0.5 um: 0.1 nA off at fast, 85 C"),
+            ("xninv", "charge", "dis", "VSS", "VSS", "sg13_lv_nmos", 0.15, 0.13, ""),
+            ("xns1", "iramp", "charge", "sm", "VSS", "sg13_lv_nmos", 0.3, 0.13, "Vds a few mV at 90 nA"),
+            ("xns2", "sm", "charge", "ramp", "VSS", "sg13_lv_nmos", 0.3, 0.13, "")]
+DISCHARGE = [("xnd1", "ramp", "dis", "dm", "VSS", "sg13_lv_nmos", 0.3, 0.13, "2.5 pF from 0.5 V in about 20 ns"),
+             ("xnd2", "dm", "dis", "VSS", "VSS", "sg13_lv_nmos", 0.3, 0.13, "stacked against leakage")]
 
 
 def mos(name, drain, gate, source, bulk, model, width, length, note=""):
@@ -16,6 +25,16 @@ def mos(name, drain, gate, source, bulk, model, width, length, note=""):
     line = (f"{name} {drain} {gate} {source} {bulk} {model} w={width}u l={length}u "
             f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
     return f"{line:<100} ; {note}" if note else line
+
+
+def groups(bit):
+    """Units in each group of a bit: 1 and 2 for bits 0 and 1, then groups of four."""
+    return [min(2 ** bit, GROUP)] * max(1, 2 ** bit // GROUP)
+
+
+def plate(bit, group):
+    """Bottom plate of one group. The first group of a bit keeps the bit's own name (b0 to b5)."""
+    return f"b{bit}" if group == 0 else f"b{bit}_{group}"
 
 
 def netlist():
@@ -28,31 +47,31 @@ def netlist():
              "* STEERING",
              "* Two NMOS in series pass the shared ramp current while dis is low; the stack cuts the",
              "* leakage of the idle side to about 0.1 nA at fast, 85 C.",
-             mos("xpinv", "charge", "dis", "VDD", "VDD", "sg13_lv_pmos", 0.3, 0.5, "L 0.5 um: 0.1 nA off at fast, 85 C"),
-             mos("xninv", "charge", "dis", "VSS", "VSS", "sg13_lv_nmos", 0.15, 0.13),
-             mos("xns1", "iramp", "charge", "sm", "VSS", "sg13_lv_nmos", 0.3, 0.13, "Vds a few mV at 90 nA"),
-             mos("xns2", "sm", "charge", "ramp", "VSS", "sg13_lv_nmos", 0.3, 0.13),
+             *(mos(*device) for device in STEERING),
              "",
              "* DISCHARGE",
-             mos("xnd1", "ramp", "dis", "dm", "VSS", "sg13_lv_nmos", 0.3, 0.13, "2.5 pF from 0.5 V in about 20 ns"),
-             mos("xnd2", "dm", "dis", "VSS", "VSS", "sg13_lv_nmos", 0.3, 0.13, "stacked against leakage"),
+             *(mos(*device) for device in DISCHARGE),
              "",
              "* TRIM ARRAY",
-             "* Bit i is 2^i unit caps over one thick-oxide switch 2^i units wide. An off bit floats,",
-             "* so its switch must leak little against the bit's displacement current (1 nA a unit at",
-             "* fast, 85 C), or the small bits stay partly connected and the carries step too far.",
-             "* Thick oxide leaks under 1% of it in every bit. The width follows the bit so that every",
-             "* plate has the same RC (0.35 ns at tt) and dips by less than 10 mV at discharge.",
+             "* Bit i is 2^i unit caps in groups of four whose plates are strapped over one thick-oxide",
+             "* switch; bits 0 and 1 are a single group of one and two units. An off bit floats, so its",
+             "* switches must leak little against the bit's displacement current (1 nA a unit at fast,",
+             "* 85 C), or the small bits stay partly connected and the carries step too far. Thick oxide",
+             "* leaks under 1% of it. Each switch is 0.3 um wide for every unit it serves, so every unit",
+             "* has the same leakage and the same RC (0.35 ns at tt), and a plate dips by less than 10 mV",
+             "* at discharge. A switch for each unit (63) cost the whole-circuit oscillator bench 38%",
+             "* more CPU.",
              ]
-    notes = {0: "5 pA off at fast, 85 C (0.5% of its unit); 16 kOhm on at tt",
-             5: "49 pA off at fast, 85 C (0.15% of its caps); 0.5 kOhm on at tt"}
     for bit in range(BITS):
-        bottom = f"b{bit}"
-        for unit in range(2 ** bit):
-            lines.append(f"xc{bit}_{unit} ramp {bottom} cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u")
-        width = round(SWITCH_UNIT_W_UM * 2 ** bit, 2)
-        lines.append(mos(f"xn{bit}", bottom, f"trim{bit}", "VSS", "VSS", "sg13_hv_nmos", width, SWITCH_L_UM,
-                         notes.get(bit, f"{2 ** bit} x bit 0")))
+        unit = 0
+        for group, size in enumerate(groups(bit)):
+            bottom = plate(bit, group)
+            for _ in range(size):
+                lines.append(f"xc{bit}_{unit} ramp {bottom} cap_cmim w={UNIT_SIDE_UM}u l={UNIT_SIDE_UM}u")
+                unit += 1
+            note = "5 pA off at fast, 85 C (0.5% of its unit); 16 kOhm on at tt" if bit == 0 else ""
+            lines.append(mos(f"xn{bit}_{group}", bottom, f"trim{bit}", "VSS", "VSS", "sg13_hv_nmos",
+                             round(SWITCH_W_UM * size, 2), SWITCH_L_UM, note))
     lines.append(".ends badro_ramp")
     return "\n".join(lines) + "\n"
 
