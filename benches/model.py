@@ -430,6 +430,8 @@ def main():
     unit = (badro.capacitance_f(figures["levels"], figures["charge"]) - figures["zero"]) / code
     print(f"unit_ratio = {unit / figures['zero']:.5g}")
     print(f"td_us = {(delay['comp'] + delay['latch']) * 1e6:.4g}")
+    wake_s = badro.wake_time_s(wake["wake"], figures["iramp"][0])
+    print(f"fixed_us = {(delay['comp'] + delay['latch'] - wake_s) * 1e6:.4g}")
     print(f"period_model_us = {model_period * 1e6:.6g}")
     print(f"period_circuit_us = {circuit_period * 1e6:.6g}")
     for name, value in badro.terms_s(corner).items():

@@ -253,7 +253,7 @@ def draw_ramp(library, kit):
     vss_x = snap(corner(COLUMNS, 0)[0] + centre)
     array_right = corner(COLUMNS - 1, 0)[0] + PLATE
     main_width = COLUMNS * UNIT_PITCH - GAP
-    main_height = gen_ramp.MAIN_SIDE_UM + 2 * MIM_MARGIN
+    main_height = gen_ramp.MAIN_L_UM + 2 * MIM_MARGIN
     main_y = -GAP - main_height
 
     # UNITS
@@ -322,8 +322,8 @@ def draw_ramp(library, kit):
         descend(block, "VSS", vss_x, corner(0, row)[1] + centre)
 
     # MAIN CAPACITOR
-    main = kit("cmim", w=gen_ramp.MAIN_SIDE_UM, l=gen_ramp.MAIN_SIDE_UM)
-    mim_x = (main_width - gen_ramp.MAIN_SIDE_UM) / 2
+    main = kit("cmim", w=gen_ramp.MAIN_W_UM, l=gen_ramp.MAIN_L_UM)
+    mim_x = (main_width - gen_ramp.MAIN_W_UM) / 2
     block.place(main, mim_x, main_y + MIM_MARGIN)
     block.box(M5, Box(0, main_y, main_width, main_y + main_height))
     main_top = union(boxes(main, TM1)).moved(mim_x, main_y + MIM_MARGIN)

@@ -21,6 +21,7 @@ datasheet-runs: netlists layout
 	$(DATASHEET_SIM) sheet_current --corner tt,slow,fast --at code=23 --at temp=-20,27,85 --at vdd=1.08,1.32 --out $(DATASHEET)/current
 	$(DATASHEET_SIM) wake_wave --corner tt,slow,fast --at code=23 --out $(DATASHEET)/wake
 	$(DATASHEET_SIM) supply_step --corner tt,slow,fast --at code=23 --at vdd=1.2 --out $(DATASHEET)/supply_step
+	$(DATASHEET_SIM) supply_step --corner tt --at code=23 --at vdd=1.2 --at phase=0.25,0.5,0.75 --out $(DATASHEET)/supply_phase
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/model
 	$(DATASHEET_SIM) resistor_noise --corner tt,slow,fast --out $(DATASHEET)/resistor_noise
 

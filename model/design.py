@@ -1,12 +1,12 @@
 """Design constants of the trim, the period model's own figures at the typical corner (tt, 1.2 V, 27 C).
 
-From `signoff sim signoff/badro.toml model --corner tt` with the bias and comparators extracted,
-2026-12-25: the ramp node holds 2.4974 pF at code 23, and C(23) - C(0) over 23 codes gives the
-unit ratio; the comparator and latch hand the current on 0.3966 us after a crossing. The tune
-run on the same netlist gave 0.011337 and 0.398 us from T(0), T(24) and T(63) and the clk edges.
-Code 23 is the nearest to 32.768 kHz.
+From `signoff sim signoff/badro.toml model --corner tt` with every analog block extracted,
+2026-12-26: the ramp node holds 2.5866 pF at code 27, and C(27) - C(0) over 27 codes gives the
+unit ratio. The fixed time of each half period is the comparator and latch delay (0.3339 us) less
+the time that the waking comparator's charge saves (0.5793 us), so it is negative. Code 27 is the
+nearest to 32.768 kHz.
 """
 
-NOMINAL_CODE = 23          # 32.69 kHz at typical
-UNIT_RATIO = 0.011339      # x = Cu / (C0 + Cpar), model.unit_ratio
-DELAY_S = 0.3966e-6        # td, comparator and latch, each half period, model.td_us
+NOMINAL_CODE = 27          # 32.81 kHz at typical
+UNIT_RATIO = 0.011444      # x = Cu / (C0 + Cpar), model.unit_ratio
+DELAY_S = -0.2454e-6       # td, each half period's fixed time, model.fixed_us

@@ -3,7 +3,8 @@
 import sys
 
 UNIT_SIDE_UM = 3.83        # cap_cmim 3.83 x 3.83 um: 22 fF
-MAIN_SIDE_UM = 35.6        # cap_cmim 35.6 x 35.6 um: 1.90 pF; 32.768 kHz at code 24, typical
+MAIN_W_UM = 35.6           # cap_cmim 35.6 x 31.5 um, as wide as the array above it: code 27 at 32.768 kHz, typical
+MAIN_L_UM = 31.5
 BITS = 6
 GROUP = 4                  # units strapped over one switch
 SWITCH_W_UM = 0.3          # sg13_hv_nmos width for each unit of a group
@@ -42,7 +43,7 @@ def netlist():
              ".subckt badro_ramp VDD VSS iramp ramp dis " + " ".join(f"trim{bit}" for bit in range(BITS)),
              "",
              "* MAIN CAPACITOR",
-             f"xc0 ramp VSS cap_cmim w={MAIN_SIDE_UM}u l={MAIN_SIDE_UM}u",
+             f"xc0 ramp VSS cap_cmim w={MAIN_W_UM}u l={MAIN_L_UM}u",
              "",
              "* STEERING",
              "* Two NMOS in series pass the shared ramp current while dis is low; the stack cuts the",

@@ -7,7 +7,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+import design  # noqa: E402
 from measure import read_wrdata  # noqa: E402
 
 
@@ -24,7 +26,8 @@ def main(data_file, picture):
     bottom.plot(time[window], data["v(clk)"][window], color="black")
     bottom.set_ylabel("clk (V)")
     bottom.set_xlabel("time (us)")
-    top.set_title("BADRO at tt, 1.2 V, 27 C, code 23 (ngspice, bias and comparators extracted)")
+    top.set_title(f"BADRO at tt, 1.2 V, 27 C, code {design.NOMINAL_CODE}\n"
+                  "ngspice, every analog block extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
 

@@ -28,6 +28,16 @@ def test_a_slow_oscillator_takes_a_lower_code_and_a_fast_one_a_higher():
     assert trim_code(slow, 24, UNIT_RATIO, DELAY) < 24 < trim_code(fast, 24, UNIT_RATIO, DELAY)
 
 
+@pytest.mark.parametrize("wanted", [3, 27, 58])
+def test_a_negative_fixed_time_gives_the_known_code(wanted):
+    fixed = -0.3e-6  # the waking comparator's charge saves more than the delay costs
+    rth_cu = (TARGET_PERIOD / 2 - fixed) / (1 / UNIT_RATIO + wanted)
+    measured = 2 * (rth_cu * (1 / UNIT_RATIO + 27) + fixed)
+    assert trim_code(measured, 27, UNIT_RATIO, fixed) == wanted
+    if wanted != 27:  # at the nominal code itself the fixed time cancels
+        assert trim_code(measured, 27, UNIT_RATIO, -fixed) != wanted
+
+
 def test_half_and_double_periods_are_not_confused():
     measured = period(24, rth_cu_for(30))
     assert trim_code(measured, 24, UNIT_RATIO, DELAY) == 30
