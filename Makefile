@@ -5,6 +5,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/badro.toml
 LAYOUT_ENV := build/layout-venv
+VENV := build/venv
 LAYOUT_CELLS := badro_bias badro_mirror badro_ramp badro_comp badro_latch
 
 include mk/ctl.mk
@@ -39,9 +40,12 @@ build/layout/badro_%.gds: layout/draw_%.py layout/drawing.py $(LAYOUT_ENV)/insta
 # The ramp takes its sizes from the script that types out its netlist.
 build/layout/badro_ramp.gds: scripts/gen_ramp.py
 
-layout-plot: build/layout/badro_bias.gds build/layout/badro_comp.gds
+layout-plot: layout
 	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_bias.gds doc/layout_bias.png
-	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_comp.gds doc/layout_comp.png 900 720
+	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_comp.gds doc/layout_comp.png 900 600
+	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_mirror.gds doc/layout_mirror.png 700 1050
+	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_ramp.gds doc/layout_ramp.png 600 1500
+	$(LAYOUT_ENV)/bin/python layout/plot_layout.py build/layout/badro_latch.gds doc/layout_latch.png 700 700
 
 tables:
 	$(PYTHON) tables/mos_sweep.py
@@ -52,12 +56,19 @@ tables:
 test: netlists
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# PYTHON PACKAGES
+# The plots and the command benches need numpy and matplotlib, which a Debian system Python will
+# not take from pip, so they go into a virtual environment of their own.
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q -r $<
+	touch $@
+
 # The whole circuit at typical: frequency, supply current and a waveform plot.
-typical: netlists layout
+typical: netlists layout $(VENV)/installed
 	$(SIGNOFF) sim $(CONFIG) osc --corner tt
 	$(SIGNOFF) sim $(CONFIG) current --corner tt
-	$(SIGNOFF) sim $(CONFIG) wave --corner tt
-	$(PYTHON) scripts/plot_wave.py build/signoff/badro.sim.wave/spec/wave/tt/wave.dat doc/waveform.png
+	$(VENV)/bin/python scripts/plot_wave.py build/signoff/badro.sim.osc/spec/osc/tt/wave.dat doc/waveform.png
 
 # Outside CI: each block's shortest bench at the crossing corners (doc/crossings.md), and the
 # one-shot trim at slow and fast under 30 fixed-seed mismatch samples (README).

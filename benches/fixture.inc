@@ -1,7 +1,7 @@
 * DEFAULTS
 * A deck sets its own values after including this file; the last .param wins. The supplies
 * rise over 1 us from 0 V with pd high, so the operating point is the trivial one at 0 V.
-.param code=27 t_pd=3u t_off=1 t_back=2 v_start=0 t_ramp=1u
+.param code=26 t_pd=3u t_off=1 t_back=2 v_start=0 t_ramp=1u
 
 * SUPPLIES
 * The drivers have a supply of their own, so i(vdd) is the macro's current alone.

@@ -3,7 +3,7 @@ BADRO whole circuit at the nominal code: frequency, mirror headroom, vdd_sw droo
 .include fixture.inc
 .include code.inc
 
-.save v(vdd) v(clk) v(half) v(xdut.iramp) v(xdut.vth) v(xdut.xmir.nr) v(xdut.xmir.nt) v(xdut.vdd_sw) v(xdut.vbp)
+.save v(vdd) v(clk) v(half) v(xdut.iramp) v(xdut.vth) v(xdut.rampa) v(xdut.rampb) v(xdut.xmir.nr) v(xdut.xmir.nt) v(xdut.vdd_sw) v(xdut.vbp)
 .save @n.xrpr.nsg13_lv_pmos[vdss] @n.xrpt.nsg13_lv_pmos[vdss]
 .save @n.xrprc.nsg13_lv_pmos[vdss] @n.xrptc.nsg13_lv_pmos[vdss]
 vhalf half 0 {vdd / 2}
@@ -22,7 +22,11 @@ xrpt rt_d ru_g VDD VDD sg13_lv_pmos w=2.2u l=24u as=0.748p ad=0.748p ps=5.08u pd
 xrprc ri_d rc_g rr_d rr_d sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 xrptc rv_d rc_g rt_d rt_d sg13_lv_pmos w=9.6u l=1u as=3.264p ad=3.264p ps=19.88u pd=19.88u
 .control
+set wr_singlescale
+set wr_vecnames
 tran 10n 170u 0 100n
+* the waveform plot of make typical
+wrdata wave.dat v(xdut.rampa) v(xdut.rampb) v(xdut.vth) v(clk)
 
 * FREQUENCY
 * The second period, and how far the first lies from it: the shorter benches take the first.

@@ -1,7 +1,7 @@
 BADRO supply step while running: VDD through a source resistance, 1.2 V to 1.08 V and on to 1.32 V
 .include ../spice/badro.spice
 .include code.inc
-.param code=27 t_pd=3u t_edge=1u v_low=1.08 v_high=1.32 r_source=100
+.param code=26 t_pd=3u t_edge=1u v_low=1.08 v_high=1.32 r_source=100
 * The first step comes 80 us after clk_ok at slow (320 us), and each level holds five slow
 * periods, so the run ends at 780 us. phase moves both steps by that share of a period.
 .param phase=0 t_down={400u + phase / 32768} t_up={590u + phase / 32768}

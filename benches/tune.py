@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Tune bench: the period at codes around every binary carry, at 0, 63 and the nominal code, in one run.
 
-The code steps through a schedule while the oscillator runs. Each window lasts 2.2 periods at
-the slow corner, so it ends with a whole period that began after the code changed, and that
-period is measured.
+The code steps while the oscillator runs. It changes 40 ns after a rising edge of clk, when both
+caps sit at 0 V, and the period between the next two rising edges, which began after the change,
+is measured; the next change follows the second of them.
 """
 import os
 import sys
@@ -26,45 +26,38 @@ def longest_period(code):
     return SLOW_MARGIN * TYPICAL_PERIOD_S * scale
 
 
-def schedule():
-    """(code, start, end) of each window."""
-    windows, start = [], SETTLE_S
-    for code in CODES:
-        end = start + 2.2 * longest_period(code)
-        windows.append((code, start, end))
-        start = end
-    return windows
+def levels(code, vdd):
+    return [vdd * ((code >> bit) & 1) for bit in range(6)]
 
 
-def trim_sources(windows, vdd):
-    """PWL levels for tin0 to tin5 that step through the windows' codes, with 1 ns edges."""
-    lines = []
-    for bit in range(6):
-        level = [vdd * ((code >> bit) & 1) for code, _, _ in windows]
-        points = [f"0 {level[0]}"]
-        for index in range(1, len(windows)):
-            start = windows[index][1]
-            points += [f"{start - 1e-9:.9g} {level[index - 1]}", f"{start:.9g} {level[index]}"]
-        lines.append(f"vt{bit} tin{bit} 0 pwl(" + " ".join(points) + ")")
-    return lines
-
-
-def deck(windows, vdd):
-    stop = windows[-1][2] + 1e-6
+def deck(vdd):
+    """The run pauses at each rising edge, sets the next code 40 ns later and echoes the time."""
+    bound = SETTLE_S + sum(2.2 * longest_period(code) for code in CODES)
     here = Path(__file__).resolve().parent
-    body = [f'.include "{here.parent}/spice/badro.spice"', f'.include "{here}/fixture.inc"', *trim_sources(windows, vdd),
-            ".save v(clk)", ".control", "set wr_singlescale", "set wr_vecnames",
-            f"tran 10n {stop:.6g} 0 100n", "wrdata tune.dat v(clk)", ".endc"]
+    body = [f'.include "{here.parent}/spice/badro.spice"', f'.include "{here}/fixture.inc"']
+    body += [f"vt{bit} tin{bit} 0 dc {level:g}" for bit, level in enumerate(levels(CODES[0], vdd))]
+    body += [".save v(clk)", ".control", "set wr_singlescale", "set wr_vecnames", "stop when v(clk) > 0.8",
+             f"tran 10n {bound:.6g} 0 100n"]
+    rise = ["delete all", "stop when v(clk) < 0.2", "resume", "delete all", "stop when v(clk) > 0.8", "resume"]
+    # code 0 runs for a period more: the first period after release is 0.03% short at slow
+    body += rise + rise
+    for index, code in enumerate(CODES[1:], 1):
+        body += ["let change = time[length(time) - 1] + 40n", "delete all", "stop when time > $&change", "resume",
+                 *(f"alter vt{bit} dc = {level:g}" for bit, level in enumerate(levels(code, vdd))),
+                 f'echo "change{index} = $&change"', *rise, *rise]
+    body += ["wrdata tune.dat v(clk)", ".endc"]
     return "\n".join(body)
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    windows = schedule()
-    simulate("tune", "BADRO trim codes in one run", deck(windows, vdd), [])
+    changes = [f"change{index}" for index in range(1, len(CODES))]
+    found = simulate("tune", "BADRO trim codes in one run", deck(vdd), changes)
     data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "tune.dat", ["v(clk)"])
     rises = crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
-    period = {code: settled_period(rises, start, end) for code, start, end in windows}
+    starts = [0.0] + [found[name] for name in changes]
+    ends = starts[1:] + [float(data["time"][-1]) + 1e-9]
+    period = {code: settled_period(rises, start, end) for code, start, end in zip(CODES, starts, ends)}
     print(f"span_ratio = {period[63] / period[0]:.5g}")
     print(f"step_max_pct = {largest_step_pct(period):.4g}")
     print(f"reach_up = {period[63] / period[design.NOMINAL_CODE]:.5g}")

@@ -3,8 +3,8 @@
 import sys
 
 UNIT_SIDE_UM = 3.83        # cap_cmim 3.83 x 3.83 um: 22 fF
-MAIN_W_UM = 35.6           # cap_cmim 35.6 x 31.5 um, as wide as the array above it: code 27 at 32.768 kHz, typical
-MAIN_L_UM = 31.5
+MAIN_W_UM = 35.6           # cap_cmim 35.6 x 32 um, as wide as the array above it
+MAIN_L_UM = 32.0
 BITS = 6
 GROUP = 4                  # units strapped over one switch
 SWITCH_W_UM = 0.3          # sg13_hv_nmos width for each unit of a group

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the ramps, the threshold and clk from a run of benches/wave.sp."""
+"""Plot the ramps, the threshold and clk from the waveform that benches/osc.sp writes."""
 import sys
 from pathlib import Path
 

@@ -186,7 +186,7 @@ stays on the load's gate line, and the output chain has its own column across th
 o1 now carries 1.3 fF and o2 3.8 fF, and the delay is 0.396 us at tt (`signoff run
 signoff/comp.toml`, extracted, 2026-12-25), through 0.505, 0.488, 0.430 and 0.405 us on the way.
 
-## Comparator offset 1.506 mV sigma on the drawn cell (first attempt, not yet fixed)
+## Comparator offset 1.506 mV sigma on the drawn cell (first attempt)
 Cause: the schematic gave 1.399 mV over 30 fixed-seed samples, and the drawn cell, whose pair
 is four single fingers (ABBA) where the schematic has two devices of two fingers, takes other
 mismatch draws and gives 1.506 mV (`.ci/run`, 2026-12-25). With 30 samples the sigma itself
@@ -244,3 +244,116 @@ it after loading. One build found its file already gone (FileNotFoundError on
 via_stack_code_pre.py), and the fault counted as failed to build (`.ci/run`, 2026-12-25). It had
 passed before by the order of the two builds. Fix: the drawing module gives each run a temp
 folder of its own; three drawings at once then gave the same geometry as one.
+
+## Comparator offset and delay at their budgets (second attempt, fixed)
+Cause: the load gives most of the offset, through its threshold mismatch times gm_n/gm_p, and its
+gate area sets the pole at dm, which is most of the delay (about 8 ns per um2 of load a side at
+tt). More load area slowed the comparator and more current cost supply current. Fix: each
+comparator sleeps while its ramp is held discharged (port idle, the ramp's dis line), so it runs
+half of the time and its tail can carry twice the current for the same mean supply current;
+load fingers 0.4/17 um, two a side, and a pair of four 3/4 um fingers a side (48 um2). On the
+schematic, 0.94 mV sigma over 200 fixed-seed samples (comp_offset, tt) against 1.37 mV before,
+and 0.276 / 0.234 / 0.205 us of delay at tt / slow / fast. ngspice draws a width error of 4 nm a
+device whatever its size, so narrow fingers add offset; the schematic is written finger by
+finger, as drawn, so that it takes the layout's mismatch draws (`signoff sim` on variants of
+spice/badro_comp.spice, 2026-12-25).
+
+## Comparator: a switched tail source kicked vbp by 9 mV at every swap
+Cause: the first sleeping comparator cut the source of its tail, which included a PTAT copy of
+vbp (xpt). Its gate charge changed with its source, and vbp moved 9 mV at tt at each swap, where
+the earlier comparator moved it 0.3 mV. Moving the switch to the drain side kept vbp at 5.7 mV
+and drew 15 nA more on the average. Fix: the tail is the local line's copy alone (xpu), so vbp
+sees only the gates of xq1; 0.06 to 0.08 mV on the schematic (benches/comp.sp, 2026-12-26).
+
+## Comparator: 122 extracted devices cost the whole circuit 45% more CPU
+Cause: the extraction writes every finger of a comb as a device of its own, and ngspice evaluates
+each at every step. The tail's 46 fingers of 0.3 um (as wide as the vbl diode xq4, whose
+narrow-width threshold they must follow) made the drawn comparator 122 devices, and the osc run
+took 222 s of CPU against 153 s on the schematic. Wider fingers changed the tail over the
+corners (146 to 98 nA at fast). Fix: the vbl line carries twice its current into 20 fingers,
+and the limiters on it are halved: 91 devices (`signoff run signoff/comp.toml`, 2026-12-26).
+
+## Comparator: the waking tail couples 30 to 40 fC into its ramp
+Cause: at the start of a ramp the plus input is at 0 V and takes the whole tail, so the input
+pair is inverted there; a comparator that wakes with its ramp forms that channel from the ramp
+node. The ramp starts 8 mV ahead at tt, and the period model, which had no such term, came out
+2.8 to 3.2% long (`signoff sim ... model`, schematic comparator, 2026-12-25). A keep-alive tail of
+5 or 10% cut the charge only 10 to 15%, and a shorter pair none. Fix, for the model: a deck in
+which a comparator wakes after a half period idle with its plus input held at 0 V gives the
+charge, and the period carries t_wake = Q_wake / Iramp(0). The fixed time of each half period is
+then -0.25 us at tt, -1.03 us at slow and -0.14 us at fast, so the one-shot trim, which takes it
+from tt, chooses codes up to about half a code off at slow and fast: 30 fixed-seed samples at
+each trimmed within 0.77% and 0.86% (`make trim-mismatch`, 2026-12-26). Not removed: that needs
+the comparator awake before its ramp is released.
+
+## Noise deck: .op failed at slow with the reference coupled through a VCVS
+Cause: the noisy run coupled vbp into the mirror and comparator through a VCVS and set the DC
+level with a shift from a first .op. At slow that .op failed, and its transient stand-in left the
+cascode bias vcas high and the cascodes off, vth at 48 mV. Small changes of the deck moved the
+failure between corners. Fix: vcas is set with the other nodes from the blocks deck, and in the
+noisy run the reference's noise reaches vbq through a 1 F cap while a source holds vbq's DC level
+through a 1 MH choke, so both runs have the same operating point; 100 MOhm in place of the choke
+let the gates' leakage pull vbq 8% low. The comparator's operating point in the quiet run has its
+hold engaged, because the balance latches at DC, so the hold's noise enters its term and the
+estimate is pessimistic there.
+
+## Cycle jitter estimate 0.127% at slow against the 0.1% stretch goal (second attempt)
+Attempt: 0.3 pF of cap_cmim on vth, which settles in about 2.5 us while rst holds, so the first
+period after release keeps its accuracy (a first period 100 ppm from the second at fast, where
+0.6 pF gave 1130 ppm and the first attempt's 1 pF gave 0.5%). With the sleeping comparator the
+estimate is 0.098% at tt, 0.127% at slow and 0.068% at fast, every analog block extracted
+(`signoff sim signoff/badro.toml model --corner tt,slow,fast`, 2026-12-26), where it was 0.144%,
+0.173% and 0.094%. At slow the comparator's own input noise now dominates the decision (about
+225 uV of 317 uV over its band), so a larger cap gains little: 0.6 pF gave 0.124%. The stretch
+row stays missed and listed.
+
+## Ramp layout: a switch for each unit cap cost the whole circuit 38% more CPU
+Cause: the first drawn ramp gave every unit its own thick-oxide switch under its plate, for equal
+wiring in every unit; 63 switches a ramp where the schematic had 6. The osc bench at tt took
+169 s of CPU against 122 s. Fix: units in 2 x 2 blocks whose plates are strapped over one switch
+of 1.2 um, and one block each for bits 0 and 1: 17 switches, 131 s against 122 s.
+
+## Ramp layout: plate coupling and edge units moved the low carries
+Cause: plates at the minimum 0.6 um spacing coupled 0.45 fF to each neighbour and lengthened the
+two lowest steps by 8% (1.21% at 0 to 1, estimated from the extracted network). Edge units gain
+about 0.45 fF to VSS a side from the dummies and C0, and the first placement gave bit 4 too many
+edge places, so the carry 15 to 16 read 0.76%. Fix: 1.8 um between plates, the edge places shared
+among the bits in proportion to their size, and the spare places of bits 0 and 1 split between
+VSS and the ramp, so that every bit's effective unit lies within -0.6 to +0.9% of the others.
+
+## Ramp step bench: fixed windows and settling
+Cause: a fixed charge time let the ramp reach 1 V at fast, and the discharge then kicked the off
+plates below ground in a way that depended on the previous code (steps from -0.07 to 1.43%); at
+slow the bias current still crept until about 60 us, which shortened the first step by 4%. Fix:
+the comparator ends each charge at vth, as in the oscillator, the first charge starts at 80 us,
+and a first window is not measured. The reset's edges take 30 ns: at 1 ns and at 10 ns the first
+step after a window's start collapsed at one corner or another (timestep too small).
+
+## Ramp layout: TopMetal1 slivers beside C0
+Cause: the TopMetal1 bridges from the bottom row of units to C0 were kept within C0's top plate,
+and a square C0 of 33.5 um, narrower than the array, left bridges that met a unit's top plate
+through a neck under 1.64 um (TM1.a). Fix: C0 is 35.6 x 31.5 um, as wide as before and shorter.
+
+## Mirror layout: straight rppd bars made 100 floating body nodes
+Cause: Rth drawn as 97 straight rppd bars, each shortened for its extra contact ends, gave about
+100 body nodes in the extraction, and the mirror bench took 10 s of CPU against 2.5 s, most of it
+factorising the matrix. Fix: each 0.5/1133 um rppd is one kit PCell bent ten times with its own l
+(102.34 um), which the model counts as 1133 um (575,498 Ohm against 575,492 Ohm straight).
+
+## Mirror bench: Vdsat probes read 0 on the extracted mirror
+Cause: benches/osc.sp read the mirror devices' Vdsat by name, and the extraction renumbers every
+device, so the probes read 0 and voided the run. Fix: copies of the unit and cascode devices held
+at the mirror's own node voltages by ideal sources, which draw nothing from the circuit, give the
+Vdsat (the same figures on the schematic mirror: 109.67 mV at tt, 57.67 mV at slow).
+
+## Latch layout: Gat.b and qb's wiring
+Cause: snapping put the top NMOS gate contact 5 nm above the computed well edge, so the first PMOS
+poly came 0.175 um close (Gat.b); and qb's link across the reset column sat on the substrate tie
+and stretched both its tracks, 18.5 fF, so the drawn latch drooped vdd_sw 0.9 to 1.1 points more
+than the schematic. Fix: the well edge is taken from the highest NMOS placed, and each link sits
+where its tracks already run, with a free track between q and qb: qb 14.0 fF, q 8.3 fF.
+
+## Latch bench: a periodic source stalled ngspice
+Cause: a PULSE, or a repeated PWL with an edge on the period's boundary, stopped with 'timestep
+too small' at a later period (node pd or the pd buffer's inner node). Fix: a repeated PWL whose
+edges lie inside the period.
