@@ -179,3 +179,68 @@ make crossings.
        shift is about 0.6% a volt (`make datasheet`, 2026-12-25). No row limits a single period
        through a supply step, and the step's phase in the cycle was not swept.
      - drift on the extracted core; the datasheet's supply-step curve (doc/datasheet.md).
+
+The landing with the bias and comparators drawn was read again, from a clean clone, at crossing
+corners and under other fixed-seed draws (E1 to E6); the plan beyond the specification was read
+for the drawn cells' faults (P4). Figures in the fix column are from runs of 2026-12-26 with
+every analog block drawn and extracted: the clean-clone `.ci/run` for the rows it judges,
+`make crossings` and `make trim-mismatch` for the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - comp_delay was 0.396 us at tt on the drawn comparator against 0.4 us, 31 ns a femtofarad on
+       o1, and two crossings missed (0.481 and 0.455 us).
+     - moderate
+     - Each comparator sleeps while its ramp is discharged, so its tail carries about twice the
+       current for the same mean supply current; the cell was redrawn and compacted (60.6 x 39.6
+       um against 71.5 x 49.3 um). CROSSING_E1
+     - comp_delay at tt, slow and fast (badro.toml and comp.toml); make crossings.
+   * - E2
+     - The comparator offset sat at its 1.5 mV budget (1.506 and 1.477 mV over two draws of 30).
+     - serious
+     - Pair of 48 um2 a side and load fingers 0.4/17 um, written finger by finger as drawn: 0.94
+       mV sigma over 200 samples on the schematic, OFFSET_E2 over the CI's 30 on the drawn cell.
+     - comp_offset (30 samples, tt).
+   * - E3
+     - At slow one sample of ten needed code 1 of 63, so the trim's reach below the nominal code
+       was nearly spent.
+     - serious
+     - C0 of 35.6 x 32 um moves the nominal code to 26. Under 30 fixed-seed samples the one-shot
+       trim chose codes 7 to 10 at slow and 50 to 54 at fast, every sample within 1%
+       (TRIM_E3); three sigma of the untrimmed spread still leaves five codes at slow and seven
+       at fast.
+     - make trim-mismatch (slow and fast, 30 samples, outside CI); trim_error at every corner.
+   * - E4
+     - The 1 pF filter on vth that met the jitter goal left the first period 0.5% short at fast.
+     - moderate
+     - Second attempt: 0.3 pF on vth, which settles in about 2.5 us while rst holds; the first
+       period lies within 300 ppm of the second at every corner. The estimate is JITTER_E4, so the
+       stretch row is still missed at slow and listed.
+     - jitter (stretch), wake_first, trim_error.
+   * - E5
+     - A fast supply step shortened one period by 1.9%, with its phase in the cycle unswept.
+     - moderate
+     - The datasheet run records the worst period through the 120 mV step at three phases of the
+       cycle at tt (doc/datasheet.md).
+     - make datasheet (supply_phase), outside CI.
+   * - E6
+     - make typical stopped on a fresh clone because the drawn cells were not built first.
+     - serious
+     - typical builds its Python environment, the netlists and the drawings, and the waveform comes
+       from the osc run; the README's Use section opens with make typical and .ci/run.
+     - both commands on a fresh clone with an empty HOME.
+   * - P4
+     - A circuit fault of a drawn cell patched only the schematic, so it failed LVS and never
+       reached the simulation.
+     - serious
+     - mirror_cascode_bulk patches the mirror's drawing and schematic together, LVS matches, and
+       the extraction carries the slip; the ramp's planted slip is drawn and written together too.
+     - signoff's faults check (badro.toml and ramp.toml).

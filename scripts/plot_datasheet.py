@@ -18,10 +18,10 @@ from step_post import COLUMNS as STEP_COLUMNS, cycle_periods, supply_steps  # no
 CORNERS = ["tt", "slow", "fast"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 SUPPLY_STYLES = {1.08: "--", 1.2: "-", 1.32: ":"}
-SOURCE = "ngspice, bias and comparators extracted"
+SOURCE = "ngspice, every analog block extracted"
 WAKE_COLUMNS = ["v(pd)", "v(xdut.bias_ok)", "v(clk)", "v(clk_ok)"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-CONDITION = re.compile(r"_(code|temp|vdd)_(-?\d+(?:\.\d+)?)")
+CONDITION = re.compile(r"_(code|temp|vdd|phase)_(-?\d+(?:\.\d+)?)")
 
 
 @dataclass
@@ -39,7 +39,7 @@ def run_conditions(name):
     corner = name[:first.start()] if first else name
     rest = name[len(corner):]
     pairs = CONDITION.findall(rest)
-    if (not re.fullmatch(r"[A-Za-z]\w*", corner) or re.search(r"_(code|temp|vdd)(_|$)", corner)
+    if (not re.fullmatch(r"[A-Za-z]\w*", corner) or re.search(r"_(code|temp|vdd|phase)(_|$)", corner)
             or "".join(f"_{key}_{value}" for key, value in pairs) != rest):
         raise MeasureError(f"run folder {name!r} is not CORNER followed by _NAME_VALUE conditions")
     return corner, {key: float(value) for key, value in pairs}
@@ -295,9 +295,25 @@ def plot_supply_step(out, pictures, lines):
     lines += [""]
 
 
+def table_supply_phase(out, pictures, lines):
+    """The supply step at tt with its edges moved through the cycle: a table, no plot."""
+    names = ["step1_peak_pct", "step1_settled_pct", "step2_peak_pct", "step2_settled_pct"]
+    runs = sweep(Path(out) / "supply_phase", "supply_step", names)
+    if {run.corner for run in runs} != {"tt"} or any("phase" not in run.conditions for run in runs):
+        raise MeasureError("supply_phase: expected tt runs swept in phase")
+    lines += ["## Supply step against its phase in the cycle", "",
+              "tt, code {:g}, both steps moved by the share of a period given. Largest change of one period "
+              "after each step.".format(common(runs, "code")), "",
+              "| phase | 1.08 V: largest (%) | 1.08 V: settled (%) | 1.32 V: largest (%) | 1.32 V: settled (%) |",
+              "|---" * 5 + "|"]
+    for run in sorted(runs, key=lambda run: run.conditions["phase"]):
+        lines.append(f"| {run.conditions['phase']:g} | " + " | ".join(f"{run.values[name]:.4g}" for name in names) + " |")
+    lines += [""]
+
+
 def main(out, pictures):
     lines = ["# Datasheet figures", "", f"From the runs under {out} ({SOURCE}).", ""]
-    for plot in (plot_freq_temp, plot_freq_code, plot_current, plot_wake, plot_supply_step):
+    for plot in (plot_freq_temp, plot_freq_code, plot_current, plot_wake, plot_supply_step, table_supply_phase):
         plot(out, pictures, lines)
     (Path(out) / "figures.md").write_text("\n".join(lines))
     print("\n".join(lines))

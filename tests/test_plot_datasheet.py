@@ -13,6 +13,7 @@ def test_run_folder_names():
     assert run_conditions("tt_code_23.0_temp_-20.0_vdd_1.08") == ("tt", {"code": 23, "temp": -20, "vdd": 1.08})
     assert run_conditions("ss_cold_lo_vdd_1.32") == ("ss_cold_lo", {"vdd": 1.32})
     assert run_conditions("slow") == ("slow", {})
+    assert run_conditions("tt_code_26.0_vdd_1.2_phase_0.25") == ("tt", {"code": 26, "vdd": 1.2, "phase": 0.25})
     for name in ("tt_temp_x", "tt_code_23.0_", "_temp_27.0", "tt_temp_27.0 copy"):
         with pytest.raises(MeasureError):
             run_conditions(name)
