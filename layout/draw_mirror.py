@@ -1,8 +1,6 @@
 import math
-import pathlib
 
 import gdstk
-import klayout.db as kdb
 
 from drawing import (EXTBLOCK, M1, M2, NSD, NWELL, POLY, PSD, SALBLOCK, WIRE, Block, Box, boxes, channel, run,
                      snap, union, wire)
@@ -50,25 +48,6 @@ RHIGH_L = 61
 TAIL_GAP = 1.1  # clear of the rhigh's nSD
 
 
-def bent(kit, kind, bends, **sizes):
-    """A kit resistor with bends, whose count the shared Kit would give a unit."""
-    name = "_".join([kind, *(f"{key}{value}" for key, value in sizes.items()), f"b{bends}"]).replace(".", "p")
-    if name not in kit.variants:
-        layout = kdb.Layout()
-        layout.dbu = 0.001
-        pcell = layout.create_cell(kind, "SG13_dev", {**{key: f"{value}u" for key, value in sizes.items()}, "b": bends})
-        options = kdb.SaveLayoutOptions()
-        options.add_cell(pcell.cell_index())
-        options.write_context_info = False
-        path = pathlib.Path(kit.scratch.name, name + ".gds")
-        layout.write(str(path), options)
-        cell = gdstk.read_gds(str(path)).top_level()[0].flatten()
-        cell.name = name
-        kit.library.add(cell)
-        kit.variants[name] = cell
-    return kit.variants[name]
-
-
 def mirrored(box, x):
     """A box of a cell placed mirrored about its left edge at x."""
     return Box(x - box.x1, box.y0, x - box.x0, box.y1)
@@ -107,7 +86,7 @@ def draw_mirror(library, kit):
     edge = xpcs_x + kit.width([XPCS]) + 0.8
 
     # RPPD STRING
-    rppd = bent(kit, "rppd", BENDS, **RPPD)
+    rppd = kit("rppd", **RPPD, b=BENDS)
     poly = union(boxes(rppd, POLY))
     heads = sorted(boxes(rppd, M1), key=lambda b: b.y0)  # bottom on the first stripe, top on the last
     top_y = heads[1].y0 - 0.13

@@ -98,8 +98,8 @@ class Kit:
         if name not in self.variants:
             layout = kdb.Layout()
             layout.dbu = 0.001
-            # sizes in um; the finger count is a plain number
-            values = {key: value if key == "ng" else f"{value}u" for key, value in params.items()}
+            # sizes in um; the finger and bend counts are plain numbers
+            values = {key: value if key in ("ng", "b") else f"{value}u" for key, value in params.items()}
             pcell = layout.create_cell(kind, "SG13_dev", values)
             options = kdb.SaveLayoutOptions()
             options.add_cell(pcell.cell_index())

@@ -12,8 +12,8 @@ xctl   vdd_sw VSS ctl_clk rst ok_raw badro_ctl
 
 * WIRE LOADS
 * Estimates for the nets between blocks: about 0.1 fF/um of Metal2 to Metal3 plus the vias.
-* The drawn bias and comparators carry their own wiring when extracted, but the routing between
-* blocks is not drawn yet, so these stay. vbp and vth run to both comparators and the mirror.
+* Every analog block carries its own wiring when extracted, but the routing between blocks is
+* not drawn yet, so these stay. vbp and vth run to both comparators and the mirror.
 cw_vbp     vbp     VSS 30f
 cw_bias_ok bias_ok VSS 5f
 cw_iramp   iramp   VSS 15f
