@@ -26,6 +26,14 @@ vdrv DRV 0 pwl(0 0 1u {vdd})
 vpdin pdin 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 xbpd pd pdin DRV 0 sg13g2_buf_1
 """
+# the reference and the mirror, hold low, with the wire loads of spice/badro.spice on vbp and vth
+BIAS_MIRROR = """xbias VDD 0 pd vbp bias_ok badro_bias
+vhin hin 0 0
+xbh hold hin DRV 0 sg13g2_buf_1
+xmir VDD 0 pd hold vbp im vth badro_mirror
+cok bias_ok 0 5f
+cw_vbp vbp 0 30f
+cw_vth vth 0 20f"""
 
 
 def trim_buffers(prefix, code):
@@ -92,13 +100,7 @@ def blocks_deck(code):
     stop = max(stair_start + len(FRACTIONS) * STAIR_US, settle + hold) + 0.5
     return f"""{SUPPLIES}
 * BIAS AND MIRROR
-xbias VDD 0 pd vbp bias_ok badro_bias
-vhin hin 0 0
-xbh hold hin DRV 0 sg13g2_buf_1
-xmir VDD 0 pd hold vbp im vth badro_mirror
-cok bias_ok 0 5f
-cw_vbp vbp 0 30f
-cw_vth vth 0 20f
+{BIAS_MIRROR}
 evthc vthc 0 vth 0 1
 vfm fm 0 pwl({step_pwl(FRACTIONS, stair_start, STAIR_US)})
 bm imd 0 v=v(vth) * v(fm)
@@ -193,13 +195,7 @@ def blocks(code):
 def wake_deck():
     settle, hold = SETTLE_US, HOLD_US
     return f"""{SUPPLIES}
-xbias VDD 0 pd vbp bias_ok badro_bias
-vhin hin 0 0
-xbh hold hin DRV 0 sg13g2_buf_1
-xmir VDD 0 pd hold vbp im vth badro_mirror
-cok bias_ok 0 5f
-cw_vbp vbp 0 30f
-cw_vth vth 0 20f
+{BIAS_MIRROR}
 vmi im 0 0
 vwk wkin 0 pwl(0 0 {settle}u 0 {settle + 0.001}u {{vdd}} {settle + hold}u {{vdd}} {settle + hold + 0.001}u 0)
 xbwk idle wkin DRV 0 sg13g2_buf_1
