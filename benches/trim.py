@@ -37,9 +37,11 @@ echo "t2 = $&t2"
 
 
 def period(name, code, temp=None, vdd=None, stop=110):
-    """One period of clk, from the first rising edge to the second, which is already a settled one."""
+    """One period of clk, from the first rising edge to the second, which is already a settled one.
+    The same deck runs once for all the benches of a signoff call: the drift runs of a corner
+    and its trim run all start from the same two periods at 27 C and 1.2 V."""
     found = simulate(name, f"BADRO period at code {code}", PERIOD_DECK.format(code=code, root=ROOT, stop=stop),
-                     ["t1", "t2"], temp, vdd)
+                     ["t1", "t2"], temp, vdd, share=True)
     return found["t2"] - found["t1"]
 
 

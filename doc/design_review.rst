@@ -201,13 +201,15 @@ every analog block drawn and extracted: the clean-clone `.ci/run` for the rows i
      - moderate
      - Each comparator sleeps while its ramp is discharged, so its tail carries about twice the
        current for the same mean supply current; the cell was redrawn and compacted (60.6 x 39.6
-       um against 71.5 x 49.3 um). CROSSING_E1
+       um against 71.5 x 49.3 um). The delay is 0.332, 0.255 and 0.259 us at tt, slow and fast.
+       At the crossings it fell to 0.421 us (ff_passive_worst) and 0.406 us (fs_cold_lo), still
+       above 0.4 us, so that row stays in signoff/pending after this second attempt.
      - comp_delay at tt, slow and fast (badro.toml and comp.toml); make crossings.
    * - E2
      - The comparator offset sat at its 1.5 mV budget (1.506 and 1.477 mV over two draws of 30).
      - serious
      - Pair of 48 um2 a side and load fingers 0.4/17 um, written finger by finger as drawn: 0.94
-       mV sigma over 200 samples on the schematic, OFFSET_E2 over the CI's 30 on the drawn cell.
+       mV sigma over 200 samples on the schematic, 0.977 mV over the CI's 30 on the drawn cell.
      - comp_offset (30 samples, tt).
    * - E3
      - At slow one sample of ten needed code 1 of 63, so the trim's reach below the nominal code
@@ -222,7 +224,7 @@ every analog block drawn and extracted: the clean-clone `.ci/run` for the rows i
      - The 1 pF filter on vth that met the jitter goal left the first period 0.5% short at fast.
      - moderate
      - Second attempt: 0.3 pF on vth, which settles in about 2.5 us while rst holds; the first
-       period lies within 300 ppm of the second at every corner. The estimate is JITTER_E4, so the
+       period lies within 300 ppm of the second at every corner. The estimate is 0.098, 0.127 and 0.068% at tt, slow and fast, so the
        stretch row is still missed at slow and listed.
      - jitter (stretch), wake_first, trim_error.
    * - E5

@@ -1,10 +1,11 @@
 # BADRO
 
 BADRO is a 32.768 kHz relaxation-oscillator hard macro on IHP SG13G2 for a microcontroller's
-wake-up timer. It runs from 1.08 to 1.32 V over -20 to 85 C on 0.39 uA at typical (0.31 to
-0.93 uA over the corners), with a power-down pin, a 6-bit capacitor trim and a clock-valid flag
-eight cycles after enable. The bias and the two comparators are drawn; the other blocks are
-schematics.
+wake-up timer. It runs from 1.08 to 1.32 V over -20 to 85 C on 0.38 uA at typical (0.31 to
+0.89 uA over the corners), with a power-down pin, a 6-bit capacitor trim and a clock-valid flag
+eight cycles after enable. Every analog block (bias, mirror, the two ramps, the two comparators
+and the latch) is drawn, and every whole-circuit bench simulates their extraction; the counter
+is routed by the OpenROAD flow, and the top cell that places them all is not drawn yet.
 
 ```
  pd ──┬──────────────┬───────────────┬──────────────────┬─────────────────────┐
@@ -24,7 +25,9 @@ schematics.
 
 One reference current charges the active ramp capacitor, and the same current in Rth sets the
 threshold, so the half period is C times Rth plus the comparator delay and the bias current
-cancels. The latch swaps the capacitors at each threshold crossing; clk is its bit.
+cancels. The latch swaps the capacitors at each threshold crossing; clk is its bit. Each
+comparator sleeps while its ramp is held discharged (its port idle is that ramp's dis from the
+latch), so only the comparator that watches the charging ramp draws its tail.
 
 ## Ports
 
@@ -34,7 +37,7 @@ The macro is the subcircuit badro in spice/badro.spice.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | pd | in | 1: power-down, every current off, both caps discharged, clk and clk_ok low, counter in reset |
-| trim0 to trim5 | in | trim code k, binary, 0 gives the shortest period; the nominal code 23 gives 32.69 kHz at typical. Static: set while pd is high, not changed while running |
+| trim0 to trim5 | in | trim code k, binary, 0 gives the shortest period; the nominal code 26 gives 32.75 kHz at typical. Static: set while pd is high, not changed while running |
 | clk | out | 32.768 kHz after trim, 45 to 55% duty, drives 50 fF |
 | clk_ok | out | 1 from the eighth rising clk edge after enable; drives 50 fF |
 
@@ -166,62 +169,100 @@ same `.ci/run`, extracted).
 
 ### Drawn cells
 
-| cell | size | wiring | DRC | LVS | its own row, extracted | plot |
-|---|---|---|---|---|---|---|
-| badro_bias | 37.2 x 61.2 um | 229 fF | 0 errors | match | startup 7.6 us at slow | doc/layout_bias.png |
-| badro_comp | 71.5 x 49.3 um | 255 fF | 0 errors | match | comp_delay 0.396 us at tt | doc/layout_comp.png |
+| cell | size | area | devices | parasitic C | DRC | LVS | its own row, extracted | configuration |
+|---|---|---|---|---|---|---|---|---|
+| badro_bias | 37.2 x 61.2 um | 2276 um2 | 59 | 229 fF | 0 errors | match | startup | signoff/bias.toml |
+| badro_mirror | 82.7 x 126.3 um | 10451 um2 | 33 | 911 fF | 0 errors | match | threshold_ratio, 30 samples | signoff/mirror.toml |
+| badro_ramp (used twice) | 52.9 x 131.3 um | 6945 um2 | 130 | 953 fF | 0 errors | match | ramp_step | signoff/ramp.toml |
+| badro_comp (used twice) | 60.6 x 39.6 um | 2402 um2 | 91 | 237 fF | 0 errors | match | comp_delay | signoff/comp.toml |
+| badro_latch | 35.6 x 33.9 um | 1208 um2 | 46 | 110 fF | 0 errors | match | vdd_sw_droop | signoff/latch.toml |
 
-Both are drawn by layout/draw_core.py from the kit's PCells with hand-placed rows and straight
-wires (`make layout`, GDS under build/). The reference's 1:8 pair is a common centroid with
-dummies and its rhigh string has dummies; the comparator's pair and load are ABBA between
-dummies, and vbp runs between two VDD tracks through the comparator. The comparator's delay
-has little margin on the drawn cell (0.396 us against 0.4 us at tt): its first-stage output
-costs about 31 ns a femtofarad, so any change near o1 must be extracted again. The comparator
-cell still has a large empty well area above its bias column, which a compaction would remove.
+Sizes and areas are the drawn cells' bounding boxes (`make layout`); devices and parasitic
+capacitance are counted in signoff's extraction of each cell (Magic, capacitance only, run of
+`make datasheet` on 2026-12-26). Each cell is drawn by a script of its own in layout/
+(draw_bias.py, draw_mirror.py, draw_ramp.py, draw_comp.py, draw_latch.py) from the kit's PCells,
+with hand-placed rows and straight wires from one shared module, layout/drawing.py; there is no
+router. The figures of each cell's own row are in the Results table.
 
-![badro_bias](doc/layout_bias.png) ![badro_comp](doc/layout_comp.png)
+- Bias: the 1:8 pair is a common centroid between dummies, and the rhigh string has dummies.
+- Mirror: the Ith and Iramp units are interdigitated between dummies, and Rth's rppd segments
+  (bent PCells) lie between dummy strips, under a 0.3 pF filter cap on vth and beside the
+  cascode diode along the top.
+- Ramp: C0 and the 63 unit caps, units in 2 x 2 blocks over one thick-oxide switch each (bits 0
+  and 1 a block each), every bit's blocks in common centroid about the array's centre, a ring
+  of dummies, 1.8 um between plates.
+- Comparator: pair (ABBAABBA) and load (ABBA) between dummies, vbp between two VDD tracks.
+- Latch: the SR bit and counter clock gate on vdd_sw, the always-on reset, dis gates and output
+  drivers, the vdd_sw header and its decap.
+
+![badro_bias](doc/layout_bias.png) ![badro_comp](doc/layout_comp.png) ![badro_latch](doc/layout_latch.png)
+
+![badro_mirror](doc/layout_mirror.png) ![badro_ramp](doc/layout_ramp.png)
 
 ## Departures from the plan
 
-- The comparator's tail is a small PTAT copy of vbp plus a larger copy from a local line of its
-  own, not 40 nA from vbp: the plan's tail gave 0.42 to 0.59 us of delay at its corner's own
-  bias. The output chain and the second-stage load run from local lines too, so a trip no
-  longer kicks vbp. A comparator draws 78 nA at tt, 91 nA at slow and 162 nA at fast, most of it
-  in the tail, against 60 nA in the plan (benches/comp.sp in `signoff run signoff/comp.toml`,
-  extracted, 2026-12-25).
+- The comparator's tail is a copy of a local line of its own, not 40 nA from vbp: the plan's
+  tail gave 0.42 to 0.59 us of delay at its corner's own bias. The output chain and the
+  second-stage load run from local lines too, so a trip no longer kicks vbp. Each comparator
+  has a port idle, its ramp's dis: while that ramp is held discharged the tail is cut and the
+  output held low, so each comparator runs half of the time and its tail carries twice the
+  current for the same mean supply current. A comparator draws CIFIG_COMP_I nA at tt, slow and
+  fast over a period (benches/comp.sp in `signoff run signoff/comp.toml`, extracted,
+  2026-12-26), against 60 nA in the plan.
+- The comparator's pair is four fingers of 3/4 um a side (48 um2) and its load two fingers of
+  0.4/17 um a side, written finger by finger in the schematic as drawn, so that the schematic
+  takes the same mismatch draws as the layout.
 - The mirror's units are 2.2/24 um, with weak-inversion cascodes whose bulk is on their source,
-  for matching and for headroom when cold.
-- The trim switches are thick-oxide sg13_hv_nmos, one a bit and as wide as the bit, so that
-  every bit leaks the same share of its capacitance at fast, 85 C.
+  for matching and for headroom when cold. A 0.3 pF cap_cmim filters vth; it settles while rst
+  holds, so the first period after release keeps its accuracy.
+- Rth's rppd segments are the kit's bent PCells: straight bars made a hundred floating body
+  nodes in the extraction (doc/failures.md).
+- The trim switches are thick-oxide sg13_hv_nmos. The drawn ramp groups its unit caps in 2 x 2
+  blocks over one switch each, 17 switches a ramp where one a unit cost the whole circuit 38%
+  more CPU; bits 0 and 1 have a block each.
 - The ramp current is steered by stacked NMOS switches, not a PMOS: a PMOS switch would need
   its |Vgs| above the ramp and would take the mirror out of saturation at fast, 85 C.
 - The mirror has a port hold (driven by rst) that sinks the ramp current while both caps are
   held discharged; the latch has ports rst, ctl_clk, ok_raw and clk_ok for the counter and
   the always-on output drivers.
 - Rth is 97% rppd and 3% rhigh (+95 ppm/K in all).
+- The osc bench reads the mirror's Vdsat from replica devices held at the extracted mirror's
+  node voltages by ideal sources, because extraction renumbers the mirror's own devices.
 - Every run uses reltol 5e-5, not 1e-4: 1e-4 stopped with 'timestep too small' at regenerative
   edges in about one mismatch run in ten (doc/failures.md).
 
 ## Use
 
+On a fresh machine with the tools below, these two commands do all the set-up themselves (the
+Python environments under build/, the counter and ramp netlists, the drawn cells):
+
+    make typical     # the main job: the whole circuit at typical
+    .ci/run          # the tests: everything that CI runs
+
+`make typical` prints the frequency (32.75 kHz) and the supply current (0.384 uA) of the whole
+circuit at tt on every analog block extracted, and writes the waveform plot doc/waveform.png; it
+took 2 min 52 s of wall time and 4.4 min of CPU on a fresh clone with an empty HOME
+(2026-12-26). signoff's lines there say "on the schematic" and "Not a sign-off" because `signoff
+sim` is not a sign-off and the benches' drive buffers (sg13g2_buf_1) have no layout in the
+configuration.
+
 The project needs `signoff`, the sign-off command installed on this machine, and ngspice,
-Yosys, Icarus Verilog, KLayout, OpenROAD with OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`
-(whose scripts need PyYAML in `$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff
-run` is signed off; SIGNOFF OPEN means that everything that failed is listed in
+Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenSTA, OpenROAD-flow-scripts in
+`$FLOW_HOME` (whose scripts need PyYAML in `$PYTHON_EXE`), `$PYTHON_EXE` with KLayout's Python
+module, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
+`signoff run` is signed off; SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
-- `make typical` runs the main job: the whole circuit at typical, printing its frequency and
-  supply current, and writing the waveform plot doc/waveform.png.
-- `make check` runs the tests: it builds the counter netlist and the ramp netlist from source,
-  runs the Python tests, draws the bias and the comparator (`make layout`), then `signoff run`
-  whole on signoff/badro.toml (the macro), signoff/bias.toml and signoff/comp.toml (the drawn
-  cells: DRC, LVS and their own row extracted), and prints signoff/pending. This is what
-  `.ci/run` calls; it makes its Python environments under build/.
+- `make check` is what `.ci/run` calls after installing: it builds the counter netlist and the
+  ramp netlist from source, runs the Python tests, draws the five analog cells (`make layout`),
+  then `signoff run` whole on signoff/badro.toml (the macro) and on signoff/bias.toml,
+  mirror.toml, ramp.toml, comp.toml and latch.toml (the drawn cells: DRC, LVS and their own row
+  extracted), and prints signoff/pending.
 - `make layout` writes the GDS of the drawn cells under build/layout/, and `make layout-plot`
-  remakes doc/layout_bias.png and doc/layout_comp.png.
+  remakes their plots doc/layout_*.png.
 - `make crossings` runs each block's shortest bench at the crossing corners of
   benches/crossings.toml (doc/crossings.md), and `make trim-mismatch` the one-shot trim at slow
-  under 10 fixed-seed samples. Neither is part of CI.
+  and fast under 30 fixed-seed samples each. Neither is part of CI.
 - `make tables` remakes the sizing tables in tables/ and doc/gmid_ic.png.
 - `make logic` runs the counter's testbench and reset test (benches/badro_ctl_tb.sv,
   benches/badro_ctl_reset_tb.sv) under Icarus Verilog on the RTL and on the gates of the netlist
@@ -231,8 +272,8 @@ signoff/pending.
   violations and the worst setup and hold slack at slow and fast with a 5% derate. signoff runs
   the same script as the bench flow.
 - `make datasheet` runs the datasheet's sweeps (benches/datasheet.toml and the model at the
-  three corners) into build/datasheet and remakes the curves in doc/. It takes about an hour of
-  CPU and is not part of CI.
+  three corners) into build/datasheet and remakes the curves in doc/. It takes about
+  CIFIG_DS_CPU of CPU and is not part of CI.
 
 ## Layout of the project
 
@@ -244,8 +285,8 @@ signoff/pending.
 | benches/ | ngspice decks, the command benches (trim, tune, drift, model, logic, flow) with their measurements, the counter's SystemVerilog testbenches, and the datasheet's and crossings' configurations |
 | tables/ | gm/ID, EKV specific current and comparator delay from ngspice sweeps, with their scripts |
 | model/ | the period and jitter model, the trim computation and its design constants |
-| signoff/ | the configuration, the locked limits (a copy) and the pending list |
-| layout/ | draw_core.py, which draws badro_bias and badro_comp from the kit's PCells, and its plot script |
+| signoff/ | the macro's configuration, one for each drawn cell, the locked limits (a copy) and the pending list |
+| layout/ | one drawing script a cell (draw_bias.py, draw_mirror.py, draw_ramp.py, draw_comp.py, draw_latch.py), the placement and straight-wire helpers that they share (drawing.py), and the plot script |
 | doc/ | datasheet, design review, design failures, sizing, crossing corners, plots |
 | tests/ | pytest tests, planted faults |
 

@@ -311,7 +311,8 @@ row stays missed and listed.
 Cause: the first drawn ramp gave every unit its own thick-oxide switch under its plate, for equal
 wiring in every unit; 63 switches a ramp where the schematic had 6. The osc bench at tt took
 169 s of CPU against 122 s. Fix: units in 2 x 2 blocks whose plates are strapped over one switch
-of 1.2 um, and one block each for bits 0 and 1: 17 switches, 131 s against 122 s.
+of 1.2 um, and one block each for bits 0 and 1: 17 switches, 131 s against 122 s (one osc run
+at tt of each, 2026-12-26).
 
 ## Ramp layout: plate coupling and edge units moved the low carries
 Cause: plates at the minimum 0.6 um spacing coupled 0.45 fF to each neighbour and lengthened the

@@ -38,17 +38,21 @@ weak-inversion formula 12% low; the table's IS lands within 0.2%.
 
 - Mirror: the unit PMOS W/L = 2.2/24 um carries 52 nA at the same IC of about 3 as the first
   cut's 0.6/8 um, with 11 times the area for matching: the threshold over the ramp current has
-  0.56% sigma over 30 fixed-seed samples (the threshold_ratio row in `.ci/run`, 2026-12-25). The cascodes (9.6/1 um) run in weak inversion with their bulk on
+  0.53% sigma over 30 fixed-seed samples on the drawn mirror (the threshold_ratio row in
+  `.ci/run`, 2026-12-26). The cascodes (9.6/1 um) run in weak inversion with their bulk on
   their source, and their bias diode at 250 times their current density, so the units keep
   Vdsat + 50 mV at slow while the cascodes keep theirs at fast, 85 C, 1.08 V.
 - Comparator: the table of delay against tail current gives 0.41 us at 40 nA and 0.29 us at
-  80 nA, so the tail is about 70 nA at tt. It is a PTAT copy of vbp plus a larger copy from a
-  local line whose gain comes from the reverse short-channel effect below, which keeps it
-  between about 70 and 130 nA over the corners (device currents printed from benches/comp.sp,
-  schematic, 2026-12-25). The pair (8/2 um, IC 0.04) is limited by its gate
-  on the ramp, and the load (0.6/17 um, IC 1.7) by the delay that its gate area adds; the offset
-  is 1.40 mV sigma over 30 samples on the schematic comparator (`signoff sim signoff/badro.toml
-  comp_offset --corner tt` before the cell was drawn, 2026-12-25) and 1.51 mV on the drawn cell
-  (`.ci/run`, same day).
+  80 nA. Each comparator sleeps while its ramp is held discharged (port idle, the ramp's dis),
+  so it runs half of the time and its tail carries about twice what the table asks at 0.3 us
+  for the same mean current (the device currents are in the comments of
+  spice/badro_comp.spice, from benches/comp.sp). The tail is the copy
+  of a local line whose gain comes from the reverse short-channel effect below, which keeps it
+  nearly flat over the corners. The pair (four fingers of 3/4 um a side, 48 um2, IC 0.11,
+  gm/ID 29) is sized for offset against the gate area that it hangs on the ramp, and the load
+  (two fingers of 0.4/17 um a side, IC 2.6) for offset against the delay that its gate adds
+  at dm. The offset is 0.94 mV sigma over 200 fixed-seed samples on the schematic and 0.977 mV
+  over the 30 of comp_offset on the drawn cell, and the delay 0.332 / 0.255 / 0.259 us on the
+  drawn cell (`.ci/run`, 2026-12-26).
 - Leakage: the tables show a reverse short-channel effect in sg13_lv (IC = 1 at a lower |Vgs| for
   longer L), so the devices that must be off in power-down are of minimum length.
