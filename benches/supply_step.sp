@@ -4,7 +4,7 @@ BADRO supply step while running: VDD through a source resistance, 1.2 V to 1.08 
 .param code=26 t_pd=3u t_edge=1u v_low=1.08 v_high=1.32 r_source=100
 * The first step comes 80 us after clk_ok at slow (320 us), and each level holds five slow
 * periods, so the run ends at 780 us. phase moves both steps by that share of a period.
-.param phase=0 t_down={400u + phase / 32768} t_up={590u + phase / 32768}
+.param phase=0 t_down={400u+phase/32768} t_up={590u+phase/32768}
 
 * SUPPLY
 * r_source stands for a weak always-on regulator seen through the rail's grid, with its

@@ -48,8 +48,8 @@ def main(runs, picture):
         values = [figures[corner][f"share_{term}_pct"] for term in TERMS[1:]]
         positions = [term + (index - 1) * width for term in range(len(values))]
         right.bar(positions, values, width, label=f"{corner}: model within {figures[corner]['period_err_pct']:.2f}%")
-    right.set_xticks(range(len(TERMS) - 1), ["parasitic\nC", "comparator", "leakage", "comparator\nwake", "mirror\nslope", "latch"],
-                     fontsize=8)
+    right.set_xticks(range(len(TERMS) - 1), ["parasitic\nC", "comparator\ndelay", "leakage", "comparator\nwake", "mirror\nslope", "latch"],
+                     fontsize=7)
     right.set_ylabel("share of the period (%)")
     right.axhline(0, color="black", linewidth=0.5)
     right.legend(fontsize=7)
