@@ -177,7 +177,7 @@ make crossings.
        supply-step bench feeds VDD through 100 Ohm: a 1.2 to 1.08 V step in 1 us pulls vth down
        20 mV, which recovers over about 10 us, so one period came 1.9% short at tt; the settled
        shift is about 0.6% a volt (`make datasheet`, 2026-12-25). No row limits a single period
-       through a supply step, and the step's phase in the cycle was not swept.
+       through a supply step; E5 sweeps the step's phase in the cycle.
      - drift on the extracted core; the datasheet's supply-step curve (doc/datasheet.md).
 
 The landing with the bias and comparators drawn was read again, from a clean clone, at crossing
@@ -215,10 +215,11 @@ every analog block drawn and extracted: the clean-clone `.ci/run` for the rows i
      - At slow one sample of ten needed code 1 of 63, so the trim's reach below the nominal code
        was nearly spent.
      - serious
-     - C0 of 35.6 x 32 um moves the nominal code to 26. Under 30 fixed-seed samples the one-shot
-       trim chose codes 7 to 10 at slow and 50 to 54 at fast, every sample within 1%
-       (TRIM_E3); three sigma of the untrimmed spread still leaves five codes at slow and seven
-       at fast.
+     - C0 of 35.6 x 32 um moves the nominal code to 26, and the corners' own codes to 7 at slow
+       and 51 at fast. Under 30 fixed-seed samples the one-shot trim chose codes 6 to 9 at slow
+       and 49 to 53 at fast, every sample within 1% (worst 0.772% and 0.769%); a draw at three
+       sigma of the untrimmed spread needs about code 4 at slow and 54 at fast, which leaves
+       four codes of reach below and nine above.
      - make trim-mismatch (slow and fast, 30 samples, outside CI); trim_error at every corner.
    * - E4
      - The 1 pF filter on vth that met the jitter goal left the first period 0.5% short at fast.
@@ -230,8 +231,11 @@ every analog block drawn and extracted: the clean-clone `.ci/run` for the rows i
    * - E5
      - A fast supply step shortened one period by 1.9%, with its phase in the cycle unswept.
      - moderate
-     - The datasheet run records the worst period through the 120 mV step at three phases of the
-       cycle at tt (doc/datasheet.md).
+     - The datasheet run records the step at phases 0, 0.25, 0.5 and 0.75 of the cycle at tt,
+       after the 0.3 pF filter on vth: the worst period through the 120 mV fall is 2.81% short
+       (phase 0) and through the 240 mV rise 3.12% long (phase 0.25); at slow one period through
+       the rise is 5.08% long. Only the period in which the step lands moves (doc/datasheet.md,
+       `make datasheet`, 2026-12-26). No row limits it; the datasheet tells the integrator.
      - make datasheet (supply_phase), outside CI.
    * - E6
      - make typical stopped on a fresh clone because the drawn cells were not built first.

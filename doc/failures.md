@@ -358,3 +358,18 @@ where its tracks already run, with a free track between q and qb: qb 14.0 fF, q 
 Cause: a PULSE, or a repeated PWL with an edge on the period's boundary, stopped with 'timestep
 too small' at a later period (node pd or the pd buffer's inner node). Fix: a repeated PWL whose
 edges lie inside the period.
+
+## Supply-step bench: the phase sweep was refused
+Cause: the step times were written `{400u + phase / 32768}` after `t_down=`, and signoff reads
+what follows an equals sign up to the first space, so it found no use of phase in the deck and
+refused the sweep (`make datasheet`, 2026-12-26). ngspice itself took the expression. Fix: the
+expressions without spaces; the sweep at phases 0.25, 0.5 and 0.75 then ran.
+
+## Planted fault top_trim_order: model_match stopped catching it at code 26
+Cause: the fault gives ramp B the trim code in reverse bit order. At the old nominal code 23
+(010111) ramp B sat at 58 and the period moved far outside model_match's 2%; at code 26
+(011010) ramp B sits at 22, the period is 1.8% short and the model, which runs 0.6 to 0.9%
+short on its own, lies within 1.2% of the faulty circuit (`.ci/run`, 2026-12-26). Fix: the
+fault names the row that a reversed bus breaks at any code, trim_error: the one-shot trim,
+computed for both ramps at one code, then misses by 4.5% at tt, 13.9% at slow and 2.7% at fast
+(`signoff sim signoff/badro.toml trim` on a patched copy, 2026-12-26).
