@@ -83,11 +83,21 @@ crossings: netlists layout
 trim-mismatch: netlists layout
 	$(SIGNOFF) sim benches/trim_mismatch.toml trim --corner slow,fast -j 3 --out build/trim-mismatch
 
+# The macro's configuration and the five drawn cells' run side by side: the cells' few runs fill
+# the cores that the macro's longest runs and its planted faults leave idle. Each configuration's
+# output is printed whole when it ends.
 SIGNOFF_CELLS := bias mirror ramp comp latch
+SIGNOFF_RUNS := $(addprefix signoff-,badro $(SIGNOFF_CELLS))
+
+.PHONY: $(SIGNOFF_RUNS)
 
 signoff: netlists layout
-	$(SIGNOFF) run $(CONFIG)
-	for cell in $(SIGNOFF_CELLS); do $(SIGNOFF) run signoff/$$cell.toml || exit 1; done
+	$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) --output-sync=target $(SIGNOFF_RUNS)
+
+# signoff's own make calls (the flow, the planted faults' builds) start clean, outside this one's
+# job server.
+$(SIGNOFF_RUNS): signoff-%:
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(SIGNOFF) run signoff/$*.toml
 
 clean:
 	rm -rf build
