@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError
-from plot_datasheet import common, figure, grid, run_conditions, run_figures, sweep
+from plot_datasheet import common, figure, grid, run_conditions, run_figures, sweep, table_supply_phase
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -73,3 +73,27 @@ def test_a_condition_shared_by_every_run():
         common(runs, "vdd")
     with pytest.raises(MeasureError):
         common(runs, "temp_step")
+
+
+# SUPPLY STEP AGAINST ITS PHASE
+
+def test_supply_phase_table_in_phase_order():
+    lines = []
+    table_supply_phase(CASES / "datasheet_phase", None, lines)
+    rows = [line for line in lines if line.startswith("| 0.")]
+    assert rows == ["| 0.25 | 0.1174 | 0.1173 | 3.125 | -0.2233 |",
+                    "| 0.5 | -2.739 | 0.1173 | -0.2234 | -0.2235 |"]
+    assert any("code 26" in line for line in lines)
+
+
+def test_supply_phase_needs_tt_runs_swept_in_phase(tmp_path):
+    runs = tmp_path / "supply_phase/spec/supply_step"
+    shutil.copytree(CASES / "datasheet_phase/supply_phase/spec/supply_step", runs)
+    (runs / "tt_code_26.0_phase_0.5_vdd_1.2").rename(runs / "slow_code_26.0_phase_0.5_vdd_1.2")
+    with pytest.raises(MeasureError):
+        table_supply_phase(tmp_path, None, [])
+    (runs / "slow_code_26.0_phase_0.5_vdd_1.2").rename(runs / "tt_code_26.0_vdd_1.2")
+    with pytest.raises(MeasureError):
+        table_supply_phase(tmp_path, None, [])
+    with pytest.raises(MeasureError):
+        table_supply_phase(tmp_path / "nothing", None, [])
