@@ -346,7 +346,8 @@ every corner (4 min for the three of signoff/badro.toml, one after another; 2.3 
 ramp's).
 
 The whole `.ci/run` on a clean clone with an empty HOME, with the six configurations side by
-side, took 26 min 13 s of wall time and 2.86 hours of CPU on 8 cores (2026-12-26); the run
-before it, with the configurations one after another, took 31 min 29 s and 2.92 hours. The
+side, took 25 min 45 s of wall time and 2.74 hours of CPU on 8 cores (2026-12-26; an earlier
+run of the same benches took 26 min 13 s and 2.86 hours); the run with the configurations one
+after another took 31 min 29 s and 2.92 hours. The
 tune, duty and wake benches take the most CPU, and the tune runs the longest single
 simulations.
